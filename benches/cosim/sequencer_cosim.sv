@@ -1,0 +1,23 @@
+// Sequencer wrapper for ngspice co-simulation
+
+`timescale 1ns / 1ps
+
+module sequencer_cosim (
+    input  logic [3:0]  in,
+    output logic [10:0] out
+);
+
+  // Keep one vector each way, because the co-simulation bridge maps ports by position
+  slot_sequencer sequencer (
+      .clk     (in[0]),
+      .rst_n   (in[1]),
+      .slot_1us(in[2]),
+      .bias_ok (in[3]),
+      .sel     (out[3:0]),
+      .on      (out[7:4]),
+      .eq      (out[8]),
+      .drive   (out[9]),
+      .ready   (out[10])
+  );
+
+endmodule

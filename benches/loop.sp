@@ -1,0 +1,88 @@
+modrail loop gain, one channel held in phase C
+.include spice/modrail.spice
+.param iload=1m
+
+* supplies and reference
+vsupply vdd 0 {vdd}
+vsupplyd vddd 0 {vddd}
+vreference vref_src 0 1.2
+rreference vref_src vref 1k
+
+* controls at VDDD level, channel 1 in phase C until the loop below moves on
+vsel1 sel1_src 0 {vddd}
+vsel2 sel2_src 0 0
+vsel3 sel3_src 0 0
+vsel4 sel4_src 0 0
+von1 on1_src 0 {vddd}
+von2 on2_src 0 0
+von3 on3_src 0 0
+von4 on4_src 0 0
+vequ equ_src 0 0
+vdrive drive_src 0 {vddd}
+rsel1 sel1_src sel1 1k
+rsel2 sel2_src sel2 1k
+rsel3 sel3_src sel3 1k
+rsel4 sel4_src sel4 1k
+ron1 on1_src on1 1k
+ron2 on2_src on2 1k
+ron3 on3_src on3 1k
+ron4 on4_src on4 1k
+requ equ_src equ 1k
+rdrive drive_src drive 1k
+
+xcore vdd vddd 0 vref out1 out2 out3 out4 fb_amp1 fb_amp2 fb_amp3 fb_amp4
++ sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_core
+
+* dividers, with a series injection source between each divider and the amplifier
+* The amplifier input is a switch into a gate, so its impedance stays far above the
+* 100 kohm of the divider up to the crossover and voltage injection reads the loop gain.
+xdiv1 out1 fb_div1 0 divider
+xdiv2 out2 fb_div2 0 divider
+xdiv3 out3 fb_div3 0 divider
+xdiv4 out4 fb_div4 0 divider
+vinject1 fb_amp1 fb_div1 dc 0 ac 0
+vinject2 fb_amp2 fb_div2 dc 0 ac 0
+vinject3 fb_amp3 fb_div3 dc 0 ac 0
+vinject4 fb_amp4 fb_div4 dc 0 ac 0
+
+* hold capacitors and loads
+chold1 out1 esr1 1u
+resr1 esr1 0 0.2
+chold2 out2 esr2 1u
+resr2 esr2 0 0.2
+chold3 out3 esr3 1u
+resr3 esr3 0 0.2
+chold4 out4 esr4 1u
+resr4 esr4 0 0.2
+vloadon1 loadon1 0 1
+vloadon2 loadon2 0 0
+vloadon3 loadon3 0 0
+vloadon4 loadon4 0 0
+bload1 out1 0 i = {iload} * v(loadon1)
+bload2 out2 0 i = {iload} * v(loadon2)
+bload3 out3 0 i = {iload} * v(loadon3)
+bload4 out4 0 i = {iload} * v(loadon4)
+
+.control
+set wr_singlescale
+set wr_vecnames
+let logic_high = @vsel1[dc]
+set vlogic = "$&logic_high"
+foreach channel 1 2 3 4
+  foreach other 1 2 3 4
+    alter vsel$other dc = 0
+    alter von$other dc = 0
+    alter vloadon$other dc = 0
+  end
+  alter vsel$channel dc = $vlogic
+  alter von$channel dc = $vlogic
+  alter vloadon$channel dc = 1
+  alter vinject$channel acmag = 1
+  ac dec 20 1m 1g
+  let loop_gain = -v(fb_div$channel) / v(fb_amp$channel)
+  let amplifier_gain = v(xcore.eao) / v(fb_amp$channel)
+  wrdata loop_$channel loop_gain amplifier_gain
+  alter vinject$channel acmag = 0
+end
+.endc
+.end

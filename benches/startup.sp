@@ -1,0 +1,46 @@
+modrail start-up from a 10 us supply ramp
+.include spice/modrail.spice
+.option method=trap
+
+* supplies ramped together in 10 us
+vsupply vdd_src 0 pwl(0 0 10u {vdd})
+rsupply vdd_src vdd 0.2
+vsupplyd vddd_src 0 pwl(0 0 10u {vddd})
+rsupplyd vddd_src vddd 1
+vreference vref_src 0 pwl(0 0 10u 1.2)
+rreference vref_src vref 1k
+creference vref 0 1p
+
+* clock and controls through the SoC driver resistance
+vclock clk_src 0 pulse(0 {vddd} 125n 2n 2n 123n 250n)
+rclock clk_src clk 100
+vreset rst_src 0 pwl(0 0 10u {vddd})
+rreset rst_src rst_n 1k
+vmode mode_src 0 0
+rmode mode_src slot_1us 1k
+
+* whole macro with the transistor-level sequencer
+xmacro vdd vddd 0 vref clk rst_n slot_1us ready out1 out2 out3 out4 modrail
+
+* hold capacitors and light loads
+chold1 out1 esr1 1u
+resr1 esr1 0 0.2
+chold2 out2 esr2 1u
+resr2 esr2 0 0.2
+chold3 out3 esr3 1u
+resr3 esr3 0 0.2
+chold4 out4 esr4 1u
+resr4 esr4 0 0.2
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(ready) v(xmacro.xanalog.xcore.t125) v(xmacro.xanalog.xcore.t120) v(xmacro.xanalog.xcore.t075)
++ v(xmacro.xanalog.xcore.t060) v(xmacro.xanalog.xcore.t050) v(xmacro.xanalog.xcore.ib_ref)
++ v(xmacro.xanalog.xcore.ib_eap) v(xmacro.xanalog.xcore.ib_ean) v(xmacro.xanalog.xcore.ib_buf)
+tran 5n 40u uic
+wrdata startup.txt v(vdd) v(ready) v(xmacro.xanalog.xcore.t125) v(xmacro.xanalog.xcore.t120) v(xmacro.xanalog.xcore.t075)
++ v(xmacro.xanalog.xcore.t060) v(xmacro.xanalog.xcore.t050) v(xmacro.xanalog.xcore.ib_ref)
++ v(xmacro.xanalog.xcore.ib_eap) v(xmacro.xanalog.xcore.ib_ean) v(xmacro.xanalog.xcore.ib_buf)
+.endc
+.end

@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+"""Frame measurements of the multiplexed outputs"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waveform import WaveformError, at, average, crossings, load_table, logic_level, window  # noqa: E402
+
+TARGETS = (1.0, 1.2, 1.5, 2.5)
+CHANNELS = len(TARGETS)
+BAND_PCT = 2.5
+DRIFT_LIMIT_V = 0.2e-3
+SETTLE_AFTER_S = 1.5e-6
+KICK_WINDOW_S = 200e-9
+DC_FRAMES = 2
+DRIFT_FRAMES = 4
+
+
+def slots_after(table, start):
+    """Every conduct phase after start as (close, open, channel), in time order."""
+    slots = []
+    for channel in range(1, CHANNELS + 1):
+        signal = table[f"on{channel}"]
+        level = logic_level(signal)
+        if level is None:
+            raise WaveformError(f"on{channel} never switches")
+        closes = crossings(table["time"], signal, level, rising=True)
+        opens = crossings(table["time"], signal, level, rising=False)
+        for close in closes[closes > start]:
+            later = opens[opens > close]
+            if len(later):
+                slots.append((float(close), float(later[0]), channel))
+    slots.sort()
+    return slots
+
+
+def frames_of(slots):
+    """Whole frames as (start, stop, slots): from the break before a channel 1
+    slot to the break before the next one."""
+    starts = [index for index, slot in enumerate(slots) if slot[2] == 1]
+    frames = []
+    for first, last in zip(starts, starts[1:]):
+        start = slots[first - 1][1] if first else slots[first][0]
+        frames.append((start, slots[last - 1][1], slots[first:last]))
+    return frames
+
+
+def measure(table, targets=TARGETS):
+    time = table["time"]
+    ready_level = logic_level(table["ready"])
+    if ready_level is None:
+        raise WaveformError("READY never rises")
+    ready = crossings(time, table["ready"], ready_level, rising=True)
+    if not len(ready):
+        raise WaveformError("READY never rises")
+
+    slots = slots_after(table, ready[0] - 1e-9)
+    frames = frames_of(slots)
+    if len(frames) < DRIFT_FRAMES:
+        raise WaveformError(f"{len(frames)} whole frames after READY, at least {DRIFT_FRAMES} needed")
+
+    # Find where each slot opened: the break starts as the previous switch opens
+    previous_open = {}
+    for index, slot in enumerate(slots):
+        previous_open[slot] = slots[index - 1][1] if index else None
+
+    # Check switch order and overlap, frame by frame
+    in_order = [True] * CHANNELS
+    for _, _, frame in frames:
+        channels = [slot[2] for slot in frame]
+        for channel in range(1, CHANNELS + 1):
+            if channels.count(channel) != 1:
+                in_order[channel - 1] = False
+        for position, slot in enumerate(frame):
+            if slot[2] != position + 1:
+                in_order[slot[2] - 1] = False
+    for earlier, later in zip(slots, slots[1:]):
+        if later[0] < earlier[1]:
+            in_order[earlier[2] - 1] = False
+            in_order[later[2] - 1] = False
+
+    dc_start, dc_stop = frames[-DC_FRAMES][0], frames[-1][1]
+
+    results = {"dc_error_pct": [], "ripple_mv": [], "settling_mv": [], "eao_excursion_v": [],
+               "end_of_slot_v": [], "drift_mv_per_frame": []}
+    regulated = 0
+    for channel in range(1, CHANNELS + 1):
+        out = table[f"out{channel}"]
+        target = targets[channel - 1]
+        own = [slot for _, _, frame in frames for slot in frame if slot[2] == channel]
+
+        # Average and ripple over the last frames
+        mean = average(time, out, dc_start, dc_stop)
+        _, values = window(time, out, dc_start, dc_stop)
+        results["dc_error_pct"].append(100.0 * (mean - target) / target)
+        results["ripple_mv"].append(1e3 * float(np.max(values) - np.min(values)))
+        within = np.all(np.abs(values - target) <= BAND_PCT / 100.0 * target)
+
+        # Settling against the end-of-slot value
+        last_own = [slot for slot in own if slot[0] >= dc_start]
+        errors = []
+        for slot in last_own:
+            opened = previous_open[slot]
+            end = at(time, out, slot[1])
+            errors.append(abs(at(time, out, opened + SETTLE_AFTER_S) - end))
+        results["settling_mv"].append(1e3 * max(errors))
+
+        # Drift of the end-of-slot value over the last frames
+        ends = [at(time, out, slot[1]) for slot in own[-DRIFT_FRAMES:]]
+        drift = (ends[-1] - ends[0]) / (len(ends) - 1)
+        results["end_of_slot_v"].append(ends[-1])
+        results["drift_mv_per_frame"].append(1e3 * drift)
+
+        # Dip of EAO below its end-of-slot value early in the conduct phase
+        if "xanalog.xcore.eao" in table:
+            eao = table["xanalog.xcore.eao"]
+            kicks = []
+            for slot in own:
+                _, early = window(time, eao, slot[0], slot[0] + KICK_WINDOW_S)
+                kicks.append(at(time, eao, slot[1]) - float(np.min(early)))
+            results["eao_excursion_v"].append(max(kicks))
+
+        if in_order[channel - 1] and within and abs(drift) < DRIFT_LIMIT_V:
+            regulated += 1
+
+    results["regulated_channels"] = regulated
+    results["frames"] = len(frames)
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table", nargs="?", help="wrdata table (default: $SIGNOFF_DIR/frame.txt)")
+    parser.add_argument("--figures", default="regulated_channels,dc_error_pct,ripple_mv,settling_mv,eao_excursion_v",
+                        help="comma-separated figures to print")
+    args = parser.parse_args(argv)
+    path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "frame.txt")
+    required = ["time", "ready"] + [f"out{k}" for k in range(1, CHANNELS + 1)] + [f"on{k}" for k in range(1, CHANNELS + 1)]
+
+    print(f"frame_measure: reading {path}", file=sys.stderr)
+    try:
+        results = measure(load_table(path, required))
+    except WaveformError as error:
+        print(f"frame_measure: error: {error}", file=sys.stderr)
+        return 2
+
+    print(f"frame_measure: {results['frames']} whole frames after READY", file=sys.stderr)
+    for name in args.figures.split(","):
+        if name not in results:
+            print(f"frame_measure: error: no figure {name}", file=sys.stderr)
+            return 2
+        value = results[name]
+        if isinstance(value, list):
+            if not value:
+                print(f"frame_measure: error: {name} could not be measured", file=sys.stderr)
+                return 2
+            for item in value:
+                print(f"{name} = {item:.6g}")
+        else:
+            print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

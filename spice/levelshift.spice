@@ -1,0 +1,55 @@
+* Level shifter VDDD to VDD
+.subckt levelshift VDDD VDD VSS IN OUT OUTB
+
+* input inverter on VDDD
+xminp INB IN VDDD VDDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminn INB IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* latch
+* 8u pull-downs: at ss -40 C with 1.08 V on the gate they sink about 150 uA,
+* several times what the 1u/2u latch PMOS can source
+xmdn Q IN VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmdnb QB INB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmup Q QB VDD VDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmupb QB Q VDD VDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* force OUT low while VDDD is absent
+xmforce QB ABSENT VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* VDDD detector
+* ABSENT is high while VDDD is below the NMOS threshold. The 0.3u/400u pull-up stack
+* draws under 0.1 uA while VDDD is up, which is the only static current of the block.
+* The PRESENT feedback then snaps ABSENT to VDD, and the gate capacitor lifts it
+* while VDD ramps.
+xmsense ABSENT VDDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmweak1 WEAK1 VSS VDD VDD sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmweak2 WEAK2 VSS WEAK1 VDD sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmweak3 WEAK3 VSS WEAK2 VDD sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmweak4 ABSENT VSS WEAK3 VDD sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmhold ABSENT PRESENT VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpresp PRESENT ABSENT VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpresn PRESENT ABSENT VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 4u/4u gate: about 70 fF to VDD
+xmpreset VDD ABSENT VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* output buffers
+* tapered by 5 to drive 2 pF of switch gates within 10 ns at ss -40 C
+xmo1p O1 Q VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmo1n O1 Q VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmo2p O2 O1 VDD VDD sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmo2n O2 O1 VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmo3p OUT O2 VDD VDD sg13_hv_pmos w=50u l=0.45u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+xmo3n OUT O2 VSS VSS sg13_hv_nmos w=25u l=0.45u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+
+xmb1p B1 QB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb1n B1 QB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmb2p B2 B1 VDD VDD sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmb2n B2 B1 VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmb3p OUTB B2 VDD VDD sg13_hv_pmos w=50u l=0.45u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+xmb3n OUTB B2 VSS VSS sg13_hv_nmos w=25u l=0.45u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+
+* estimated wire loads
+xcw_out OUT VSS cparasitic c=50f
+xcw_outb OUTB VSS cparasitic c=50f
+
+.ends levelshift

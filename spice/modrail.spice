@@ -1,0 +1,67 @@
+* modrail top
+.subckt modrail_core VDD VDDD VSS VREF OUT1 OUT2 OUT3 OUT4 FB1 FB2 FB3 FB4 SEL1 SEL2 SEL3 SEL4 ON1 ON2 ON3 ON4 EQ DRIVE BIAS_OK
+
+* bias and references
+xbias VDD VDDD VSS ib_ref ib_eap ib_ean ib_buf BIAS_OK bias
+xrefbuf VDD VSS VREF t120 t125 ib_ref refbuf
+xtaps t125 t120 t075 t060 t050 VSS taps
+
+* error amplifier and pass stage
+xerramp VDD VSS t050 t060 t075 t125 FB1 FB2 FB3 FB4
++ sel1_h sel1_hb sel2_h sel2_hb sel3_h sel3_hb sel4_h sel4_hb equ_h equ_hb eao ib_eap ib_ean erramp
+xpass VDD VSS eao OUT1 OUT2 OUT3 OUT4
++ on1_h on1_hb on2_h on2_hb on3_h on3_hb on4_h on4_hb drive_h drive_hb ib_buf pass_stage
+
+* level shifters
+xls_sel1 VDDD VDD VSS SEL1 sel1_h sel1_hb levelshift
+xls_sel2 VDDD VDD VSS SEL2 sel2_h sel2_hb levelshift
+xls_sel3 VDDD VDD VSS SEL3 sel3_h sel3_hb levelshift
+xls_sel4 VDDD VDD VSS SEL4 sel4_h sel4_hb levelshift
+xls_on1 VDDD VDD VSS ON1 on1_h on1_hb levelshift
+xls_on2 VDDD VDD VSS ON2 on2_h on2_hb levelshift
+xls_on3 VDDD VDD VSS ON3 on3_h on3_hb levelshift
+xls_on4 VDDD VDD VSS ON4 on4_h on4_hb levelshift
+xls_equ VDDD VDD VSS EQ equ_h equ_hb levelshift
+xls_drive VDDD VDD VSS DRIVE drive_h drive_hb levelshift
+
+* estimated wire loads, 100 to 300 um runs at about 0.1 fF/um
+xcw_t125 t125 VSS cparasitic c=40f
+xcw_t120 t120 VSS cparasitic c=20f
+xcw_t075 t075 VSS cparasitic c=30f
+xcw_t060 t060 VSS cparasitic c=30f
+xcw_t050 t050 VSS cparasitic c=30f
+xcw_fb1 FB1 VSS cparasitic c=30f
+xcw_fb2 FB2 VSS cparasitic c=30f
+xcw_fb3 FB3 VSS cparasitic c=30f
+xcw_fb4 FB4 VSS cparasitic c=30f
+xcw_ibref ib_ref VSS cparasitic c=20f
+xcw_ibeap ib_eap VSS cparasitic c=20f
+xcw_ibean ib_ean VSS cparasitic c=20f
+xcw_ibbuf ib_buf VSS cparasitic c=20f
+xcw_sel1 SEL1 VSS cparasitic c=20f
+xcw_sel2 SEL2 VSS cparasitic c=20f
+xcw_sel3 SEL3 VSS cparasitic c=20f
+xcw_sel4 SEL4 VSS cparasitic c=20f
+xcw_on1 ON1 VSS cparasitic c=20f
+xcw_on2 ON2 VSS cparasitic c=20f
+xcw_on3 ON3 VSS cparasitic c=20f
+xcw_on4 ON4 VSS cparasitic c=20f
+xcw_equ EQ VSS cparasitic c=20f
+xcw_drive DRIVE VSS cparasitic c=20f
+xcw_biasok BIAS_OK VSS cparasitic c=20f
+.ends modrail_core
+
+.subckt modrail_analog VDD VDDD VSS VREF OUT1 OUT2 OUT3 OUT4 SEL1 SEL2 SEL3 SEL4 ON1 ON2 ON3 ON4 EQ DRIVE BIAS_OK
+xcore VDD VDDD VSS VREF OUT1 OUT2 OUT3 OUT4 fb1 fb2 fb3 fb4 SEL1 SEL2 SEL3 SEL4 ON1 ON2 ON3 ON4 EQ DRIVE BIAS_OK modrail_core
+
+* feedback dividers
+xdiv1 OUT1 fb1 VSS divider
+xdiv2 OUT2 fb2 VSS divider
+xdiv3 OUT3 fb3 VSS divider
+xdiv4 OUT4 fb4 VSS divider
+.ends modrail_analog
+
+.subckt modrail VDD VDDD VSS VREF CLK RST_N SLOT_1US READY OUT1 OUT2 OUT3 OUT4
+xanalog VDD VDDD VSS VREF OUT1 OUT2 OUT3 OUT4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_analog
+xsequencer VDDD VSS CLK RST_N SLOT_1US bias_ok sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive READY slot_sequencer
+.ends modrail

@@ -1,0 +1,134 @@
+"""Tests of the frame measurements"""
+
+import copy
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import frame_measure  # noqa: E402
+from synthetic import build, load_case  # noqa: E402
+from waveform import WaveformError, load_table  # noqa: E402
+
+SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts", "frame_measure.py")
+REQUIRED = ["time", "ready"] + [f"out{k}" for k in range(1, 5)] + [f"on{k}" for k in range(1, 5)]
+RECOVERY = 7.5e-3 / (1 - math.exp(-3.5))
+
+
+def measured(case, tmp_path):
+    path = tmp_path / "frame.txt"
+    build(case, path)
+    return frame_measure.measure(load_table(path, REQUIRED))
+
+
+def run_script(case, tmp_path):
+    path = tmp_path / "frame.txt"
+    build(case, path)
+    return subprocess.run([sys.executable, SCRIPT, str(path)], capture_output=True, text=True)
+
+
+def test_known_frame(tmp_path):
+    print("known frame: unequal sag, offset and settling")
+    result = measured(load_case("frame_known.json"), tmp_path)
+    assert result["ripple_mv"] == pytest.approx([5.0, 6.25, 7.5, 10.0], rel=0.01)
+    expected_dc = [0.5 - 0.1953125, -1.0 - 0.24414 / 1.2, 1.5 - 0.35809 / 1.5, -0.3 - 0.390625 / 2.5]
+    assert result["dc_error_pct"] == pytest.approx(expected_dc, abs=0.005)
+    settle = 1e3 * RECOVERY * (math.exp(-2.5) - math.exp(-3.5))
+    assert result["settling_mv"][2] == pytest.approx(settle, rel=0.05)
+    assert max(result["settling_mv"][index] for index in (0, 1, 3)) < 0.01
+    assert result["eao_excursion_v"] == pytest.approx([0.0, 0.0, 0.4, 0.1], abs=1e-6)
+    assert result["regulated_channels"] == 4
+
+
+def test_channels_in_reverse(tmp_path):
+    print("reversed channel parameters give reversed figures")
+    case = load_case("frame_known.json")
+    flipped = copy.deepcopy(case)
+    for key in ("sag_mv_per_us", "tau_us", "eao_kick_v"):
+        flipped[key] = list(reversed(case[key]))
+    forward = measured(case, tmp_path)
+    backward = measured(flipped, tmp_path)
+    assert backward["ripple_mv"] == pytest.approx(list(reversed(forward["ripple_mv"])), rel=0.01)
+    assert backward["settling_mv"][1] == pytest.approx(forward["settling_mv"][2], rel=0.05)
+    assert backward["eao_excursion_v"] == pytest.approx(list(reversed(forward["eao_excursion_v"])), abs=1e-6)
+
+
+@pytest.mark.parametrize("creep, regulated", [(0.5, 3), (-0.5, 3), (0.1, 4)])
+def test_drift(tmp_path, creep, regulated):
+    print(f"creep of {creep} mV a frame on channel 3")
+    case = load_case("frame_known.json")
+    case["creep_mv_per_frame"][2] = creep
+    result = measured(case, tmp_path)
+    assert result["drift_mv_per_frame"][2] == pytest.approx(creep, rel=0.05)
+    assert result["regulated_channels"] == regulated
+
+
+@pytest.mark.parametrize("offset", [3.0, -3.0])
+def test_out_of_band(tmp_path, offset):
+    print(f"channel 2 off by {offset} %")
+    case = load_case("frame_known.json")
+    case["offset_pct"][1] = offset
+    result = measured(case, tmp_path)
+    assert result["dc_error_pct"][1] == pytest.approx(offset - 0.24414 / 1.2, abs=0.005)
+    assert result["regulated_channels"] == 3
+
+
+def test_slots_out_of_order(tmp_path):
+    print("channels 2 and 3 served in the wrong order")
+    case = load_case("frame_known.json")
+    case["order"] = [1, 3, 2, 4]
+    assert measured(case, tmp_path)["regulated_channels"] == 2
+
+
+def test_switches_closed_together(tmp_path):
+    print("channel 1 stays closed into the slot of channel 2")
+    case = load_case("frame_known.json")
+    case["overlap_channel"] = 1
+    case["overlap_s"] = 0.4e-6
+    assert measured(case, tmp_path)["regulated_channels"] == 2
+
+
+def test_script_prints_figures(tmp_path):
+    print("script prints each channel in order")
+    result = run_script(load_case("frame_known.json"), tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in result.stdout.splitlines() if line.startswith("ripple_mv = ")]
+    values = [float(line.split("=")[1]) for line in lines]
+    assert values == pytest.approx([5.0, 6.25, 7.5, 10.0], rel=0.01)
+    assert "regulated_channels = 4" in result.stdout
+
+
+def test_missing_file_fails(tmp_path):
+    print("missing waveform file")
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "absent.txt")], capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+@pytest.mark.parametrize("change", [
+    {"append_lines": ["1.0e-4 garbage 0 0 0 0 0 0 0 0 0 0"]},
+    {"append_lines": ["1.0e-4 1.0"]},
+    {"drop": ["v(out3)"]},
+    {"drop": ["v(ready)"]},
+    {"frames": 2},
+])
+def test_bad_input_fails(tmp_path, change):
+    print(f"bad input: {change}")
+    case = load_case("frame_known.json")
+    case.update(change)
+    result = run_script(case, tmp_path)
+    assert result.returncode != 0
+    assert "error" in result.stderr
+
+
+def test_ready_never_rises(tmp_path):
+    print("READY never rises")
+    case = load_case("frame_known.json")
+    case["ready_stuck_low"] = True
+    result = run_script(case, tmp_path)
+    assert result.returncode != 0
+    assert "READY" in result.stderr
