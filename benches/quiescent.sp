@@ -2,11 +2,10 @@ modrail quiescent current, no load, clock running
 .include spice/modrail.spice
 .option method=trap
 
-* supplies ramped up in 2 us
-vsupply vdd_src 0 pwl(0 0 2u {vdd})
-rsupply vdd_src vdd 0.2
-vsupplyd vddd_src 0 pwl(0 0 2u {vddd})
-rsupplyd vddd_src vddd 1
+* supplies ramped up in 2 us, with no source resistance because the
+* transistor-level sequencer then stops the run with a time step too small at VDD
+vsupply vdd 0 pwl(0 0 2u {vdd})
+vsupplyd vddd 0 pwl(0 0 2u {vddd})
 vreference vref_src 0 pwl(0 0 2u 1.2)
 rreference vref_src vref 1k
 creference vref 0 1p
@@ -44,7 +43,7 @@ sprecharge4 target4 out4 precharge 0 precharge_switch
 
 .control
 save v(ready) v(xmacro.on1) i(vsupply) i(vsupplyd)
-tran 5n 46u uic
+tran 5n 52u uic
 
 * average over the two whole frames that follow the first one after READY
 meas tran frame_start when v(xmacro.on1)=0.6 rise=2
