@@ -1,5 +1,7 @@
 modrail loop gain, one channel held in phase C
+.option rshunt=1e9
 .include spice/modrail.spice
+.include benches/include/held_channel.spice
 .param iload=1m
 
 * supplies and reference
@@ -7,28 +9,6 @@ vsupply vdd 0 {vdd}
 vsupplyd vddd 0 {vddd}
 vreference vref_src 0 1.2
 rreference vref_src vref 1k
-
-* controls at VDDD level, channel 1 in phase C until the loop below moves on
-vsel1 sel1_src 0 {vddd}
-vsel2 sel2_src 0 0
-vsel3 sel3_src 0 0
-vsel4 sel4_src 0 0
-von1 on1_src 0 {vddd}
-von2 on2_src 0 0
-von3 on3_src 0 0
-von4 on4_src 0 0
-vequ equ_src 0 0
-vdrive drive_src 0 {vddd}
-rsel1 sel1_src sel1 1k
-rsel2 sel2_src sel2 1k
-rsel3 sel3_src sel3 1k
-rsel4 sel4_src sel4 1k
-ron1 on1_src on1 1k
-ron2 on2_src on2 1k
-ron3 on3_src on3 1k
-ron4 on4_src on4 1k
-requ equ_src equ 1k
-rdrive drive_src drive 1k
 
 xcore vdd vddd 0 vref out1 out2 out3 out4 fb_amp1 fb_amp2 fb_amp3 fb_amp4
 + sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_core
@@ -54,15 +34,6 @@ chold3 out3 esr3 1u
 resr3 esr3 0 0.2
 chold4 out4 esr4 1u
 resr4 esr4 0 0.2
-vloadon1 loadon1 0 1
-vloadon2 loadon2 0 0
-vloadon3 loadon3 0 0
-vloadon4 loadon4 0 0
-bload1 out1 0 i = {iload} * v(loadon1)
-bload2 out2 0 i = {iload} * v(loadon2)
-bload3 out3 0 i = {iload} * v(loadon3)
-bload4 out4 0 i = {iload} * v(loadon4)
-
 .control
 set wr_singlescale
 set wr_vecnames

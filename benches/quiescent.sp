@@ -1,11 +1,13 @@
 modrail quiescent current, no load, clock running
+.include benches/cosim/sequencer_cosim.spice
 .include spice/modrail.spice
-.option method=trap
+.option method=gear
 
-* supplies ramped up in 2 us, with no source resistance because the
-* transistor-level sequencer then stops the run with a time step too small at VDD
-vsupply vdd 0 pwl(0 0 2u {vdd})
-vsupplyd vddd 0 pwl(0 0 2u {vddd})
+* supplies ramped up in 2 us behind their source resistance
+vsupply vdd_src 0 pwl(0 0 2u {vdd})
+rsupply vdd_src vdd 0.2
+vsupplyd vddd_src 0 pwl(0 0 2u {vddd})
+rsupplyd vddd_src vddd 1
 vreference vref_src 0 pwl(0 0 2u 1.2)
 rreference vref_src vref 1k
 creference vref 0 1p
@@ -18,8 +20,11 @@ rreset rst_src rst_n 1k
 vmode mode_src 0 0
 rmode mode_src slot_1us 1k
 
-* whole macro with the transistor-level sequencer, outputs unloaded
-xmacro vdd vddd 0 vref clk rst_n slot_1us ready out1 out2 out3 out4 modrail
+* whole macro, outputs unloaded, with the sequencer RTL behind stdcell drivers
+* The transistor-level sequencer stopped this run with a time step too small, so the
+* VDDD figure holds the stdcell drivers but not the sequencer's own logic.
+xanalog vdd vddd 0 vref out1 out2 out3 out4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_analog
+xsequencer vddd 0 clk rst_n slot_1us bias_ok sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive ready sequencer_cosim
 
 * hold capacitors, precharged to target while the supplies come up
 chold1 out1 esr1 1u
@@ -42,12 +47,12 @@ sprecharge4 target4 out4 precharge 0 precharge_switch
 .model precharge_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
 
 .control
-save v(ready) v(xmacro.on1) i(vsupply) i(vsupplyd)
-tran 5n 52u uic
+save v(ready) v(on1) i(vsupply) i(vsupplyd)
+tran 20n 52u uic
 
 * average over the two whole frames that follow the first one after READY
-meas tran frame_start when v(xmacro.on1)=0.6 rise=2
-meas tran frame_stop when v(xmacro.on1)=0.6 rise=4
+meas tran frame_start when v(on1)=0.6 rise=2
+meas tran frame_stop when v(on1)=0.6 rise=4
 meas tran ivdd avg i(vsupply) from=frame_start to=frame_stop
 meas tran ivddd avg i(vsupplyd) from=frame_start to=frame_stop
 let iq_vdd_ua = -1e6 * ivdd

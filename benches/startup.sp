@@ -1,11 +1,13 @@
 modrail start-up from a 10 us supply ramp
+.include benches/cosim/sequencer_cosim.spice
 .include spice/modrail.spice
 .option method=trap
 
-* supplies ramped together in 10 us, with no source resistance because the
-* transistor-level sequencer then stops the run with a time step too small at VDD
-vsupply vdd 0 pwl(0 0 10u {vdd})
-vsupplyd vddd 0 pwl(0 0 10u {vddd})
+* supplies ramped together in 10 us behind their source resistance
+vsupply vdd_src 0 pwl(0 0 10u {vdd})
+rsupply vdd_src vdd 0.2
+vsupplyd vddd_src 0 pwl(0 0 10u {vddd})
+rsupplyd vddd_src vddd 1
 vreference vref_src 0 pwl(0 0 10u 1.2)
 rreference vref_src vref 1k
 creference vref 0 1p
@@ -18,8 +20,11 @@ rreset rst_src rst_n 1k
 vmode mode_src 0 0
 rmode mode_src slot_1us 1k
 
-* whole macro with the transistor-level sequencer
-xmacro vdd vddd 0 vref clk rst_n slot_1us ready out1 out2 out3 out4 modrail
+* whole macro, with the sequencer RTL behind stdcell drivers
+* The transistor-level sequencer stopped this run with a time step too small, and so
+* did gear integration here.
+xanalog vdd vddd 0 vref out1 out2 out3 out4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_analog
+xsequencer vddd 0 clk rst_n slot_1us bias_ok sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive ready sequencer_cosim
 
 * hold capacitors and light loads
 chold1 out1 esr1 1u
@@ -34,12 +39,12 @@ resr4 esr4 0 0.2
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(ready) v(xmacro.xanalog.xcore.t125) v(xmacro.xanalog.xcore.t120) v(xmacro.xanalog.xcore.t075)
-+ v(xmacro.xanalog.xcore.t060) v(xmacro.xanalog.xcore.t050) v(xmacro.xanalog.xcore.ib_ref)
-+ v(xmacro.xanalog.xcore.ib_eap) v(xmacro.xanalog.xcore.ib_ean) v(xmacro.xanalog.xcore.ib_buf)
-tran 5n 40u uic
-wrdata startup.txt v(vdd) v(ready) v(xmacro.xanalog.xcore.t125) v(xmacro.xanalog.xcore.t120) v(xmacro.xanalog.xcore.t075)
-+ v(xmacro.xanalog.xcore.t060) v(xmacro.xanalog.xcore.t050) v(xmacro.xanalog.xcore.ib_ref)
-+ v(xmacro.xanalog.xcore.ib_eap) v(xmacro.xanalog.xcore.ib_ean) v(xmacro.xanalog.xcore.ib_buf)
+save v(vdd) v(ready) v(xanalog.xcore.t125) v(xanalog.xcore.t120) v(xanalog.xcore.t075)
++ v(xanalog.xcore.t060) v(xanalog.xcore.t050) v(xanalog.xcore.ib_ref)
++ v(xanalog.xcore.ib_eap) v(xanalog.xcore.ib_ean) v(xanalog.xcore.ib_buf)
+tran 20n 40u uic
+wrdata startup.txt v(vdd) v(ready) v(xanalog.xcore.t125) v(xanalog.xcore.t120) v(xanalog.xcore.t075)
++ v(xanalog.xcore.t060) v(xanalog.xcore.t050) v(xanalog.xcore.ib_ref)
++ v(xanalog.xcore.ib_eap) v(xanalog.xcore.ib_ean) v(xanalog.xcore.ib_buf)
 .endc
 .end

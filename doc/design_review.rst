@@ -28,10 +28,10 @@ and corner that made it, from the runs of the first whole macro at the typical c
        same drive. The pass current is limited.
      - The frame bench at every corner and mismatch sample (ripple_mv and regulated_channels
        with its drift condition) runs in CI. At typ it gives four regulated channels and at
-       most 10.9 mV of ripple. The printed eao_excursion_v (EAO at the end of the slot less
-       its lowest value in the first 200 ns of phase C) reads 0.79 to 1.19 V at typ against
-       the 0.3 V asked for. It is the amplifier answering the 6 mV sag of its own channel,
-       not a kick between the inputs, but the figure is listed as open. The frame run at
+       most 9.3 mV of ripple. The printed eao_excursion_v (EAO at the end of the slot less
+       its lowest value in the first 200 ns of phase C) reads 0.51 to 0.80 V at typ against
+       the 0.3 V asked for. Most of it is the amplifier answering the 6 mV sag of its own
+       channel, not a kick between the inputs, but the figure is open. The frame run at
        10 uA loads has not been run.
    * - 2
      - With VDD up and VDDD at 0 every level shifter settles by mismatch, so two output
@@ -98,11 +98,15 @@ and corner that made it, from the runs of the first whole macro at the typical c
      - With OUT1 at 1 mA and OUT2 unloaded, slot 2 opens with EAO still at the level of
        slot 1, so the pass device overcharges OUT2 every frame.
      - Serious
-     - EAO is preset to VX in phase B, the level of zero error, so each slot starts from the
-       same drive and not from the last channel's. A clamp of EAO to VDD was tried first and
-       left out, because the amplifier took 340 to 960 ns to come back from the rail.
-     - The frame_light bench (channel 1 at 1 mA, the others unloaded) covers it. Its result
-       is in the README.
+     - EAO is preset in phase B to VX, a replica of the level at which the pass device
+       carries about 12 uA, so each slot starts with the pass device almost off and not at
+       the last channel's drive. PG is released in phase B (finding 12). A clamp of EAO to
+       VDD was tried first and left out, because the amplifier took 340 to 960 ns to come
+       back from the rail.
+     - The frame_light bench (channel 1 at 1 mA, the others unloaded) is the project's row
+       light_load. At typ the unloaded outputs still climb by 0.17, 0.19 and 0.39 mV a
+       frame (limit 0.2), so it reads 3 of 4 and is pending. Before the fixes they climbed
+       by 1.4 to 1.6 mV a frame.
    * - 11
      - On a 10 ms VDD ramp, BIAS_OK reporting bias current alone would let the slots start
        near 1.5 V, where the reference buffer cannot work.
@@ -111,3 +115,15 @@ and corner that made it, from the runs of the first whole macro at the typical c
      - The bias_dc and bias_startup block benches put the rising threshold at 2.64 V (typ),
        2.76 V (slow_cold) and 2.54 V (fast_hot), above the 2.1 V that the buffer needs. The
        case held for the plan and not for this design.
+   * - 12
+     - Found on the frame_light bench, not by a reader. When PG was released from its park
+       at the start of phase C, its fall of about 1 V coupled through the follower's gate
+       onto EAO, which dropped by 0.6 V within 40 ns, so the pass device ran at its current
+       limit into an output that needed nothing.
+     - Serious
+     - The sequencer raises DRIVE at the start of phase B, while every output switch is
+       still open and the preset holds EAO, so the kick settles before phase C. This
+       changes the slot timing of the plan (DRIVE was low in phase B), and the change has
+       not been reviewed by anyone who had no part in it.
+     - The frame and frame_light benches at typ. The kick is gone from phase C, and the
+       frame figures moved by less than 2 mV.

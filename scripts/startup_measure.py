@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveform import WaveformError, crossings, load_table, logic_level  # noqa: E402
 
-PREFIX = "xmacro.xanalog.xcore."
+PREFIX = "xanalog.xcore."
 TAPS = ("t125", "t120", "t075", "t060", "t050")
 BIAS = ("ib_ref", "ib_eap", "ib_ean", "ib_buf")
 BAND = 0.01

@@ -12,7 +12,7 @@ import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "scripts", "startup_measure.py")
-PREFIX = "v(xmacro.xanalog.xcore."
+PREFIX = "v(xanalog.xcore."
 
 
 def load():

@@ -1,18 +1,18 @@
 * Frame testbench circuit
 
-* supplies behind their source resistance, stepped up in 200 ns
-vsupply vdd_src 0 pwl(0 0 200n {vdd})
+* supplies behind their source resistance, ramped up in 1 us
+vsupply vdd_src 0 pwl(0 0 1u {vdd})
 rsupply vdd_src vdd 0.2
-vsupplyd vddd_src 0 pwl(0 0 200n {vddd})
+vsupplyd vddd_src 0 pwl(0 0 1u {vddd})
 rsupplyd vddd_src vddd 1
-vreference vref_src 0 pwl(0 0 200n 1.2)
+vreference vref_src 0 pwl(0 0 1u 1.2)
 rreference vref_src vref 1k
 creference vref 0 1p
 
 * clock and controls, 2 ns edges through the SoC driver resistance
 vclock clk_src 0 pulse(0 {vddd} 125n 2n 2n 123n 250n)
 rclock clk_src clk 100
-vreset rst_src 0 pwl(0 0 200n 0 202n {vddd})
+vreset rst_src 0 pwl(0 0 1u 0 202n {vddd})
 rreset rst_src rst_n 1k
 vmode mode_src 0 {slot_mode*vddd}
 rmode mode_src slot_1us 1k
@@ -40,13 +40,13 @@ bload4 out4 0 i = {iload4}/(1 + exp(-40*(v(ready) - 0.6)))
 * precharge the hold capacitors to target
 * The run starts from zero without an operating point, because the operating point of the
 * whole macro with the co-simulated sequencer does not converge. The targets follow the
-* supply step, so that no output rises above VDD, and the switches open at 2 us, ten
-* time constants of the hold capacitor and its ESR.
-vprecharge precharge 0 pwl(0 1 2u 1 2.002u 0)
-vtarget1 target1 0 pwl(0 0 200n 1.0)
-vtarget2 target2 0 pwl(0 0 200n 1.2)
-vtarget3 target3 0 pwl(0 0 200n 1.5)
-vtarget4 target4 0 pwl(0 0 200n 2.5)
+* supply ramp, so that no output rises above VDD, and the switches open at 3 us, ten
+* time constants of the hold capacitor and its ESR after the ramp.
+vprecharge precharge 0 pwl(0 1 3u 1 3.002u 0)
+vtarget1 target1 0 pwl(0 0 1u 1.0)
+vtarget2 target2 0 pwl(0 0 1u 1.2)
+vtarget3 target3 0 pwl(0 0 1u 1.5)
+vtarget4 target4 0 pwl(0 0 1u 2.5)
 sprecharge1 target1 out1 precharge 0 precharge_switch
 sprecharge2 target2 out2 precharge 0 precharge_switch
 sprecharge3 target3 out3 precharge 0 precharge_switch
