@@ -41,8 +41,10 @@ and corner that made it, from the runs of the first whole macro at the typical c
      - Every level shifter holds OUT low while VDDD is absent, through its own VDDD detector.
        The hold counts from BIAS_OK, which comes from the VDD domain.
      - The levelshift_absent block bench holds OUT below 18 mV with VDDD absent at all three
-       corners. The startup bench prints ready_margin_us. The runs with VDDD 100 us late
-       and VDD 60 us late are not built yet.
+       corners. The startup bench prints ready_margin_us, which reads -6.5 us at typ,
+       because the equaliser pulls the taps low during the hold while OUT1 is still at
+       zero (doc/notes/startup-taps-loaded-in-hold.md). This is open. The runs with VDDD
+       100 us late and VDD 60 us late are not built yet.
    * - 3
      - A reset pulse during operation reruns the whole hold, so the outputs go unserved for
        up to 41 us and sag by up to 4 %.
@@ -73,7 +75,8 @@ and corner that made it, from the runs of the first whole macro at the typical c
      - Serious
      - Planted faults target the short benches. The frame benches run the sequencer RTL
        through co-simulation behind stdcell drivers, because the transistor-level sequencer
-       ran at about 10 s of CPU a microsecond.
+       ran at about 10 s of CPU a microsecond. The startup and quiescent benches do too,
+       because the transistor-level sequencer stopped them with a time step too small.
      - The CPU time of every bench at typ is in the README. The whole CI run is timed.
    * - 7
      - Headroom is worst at 105 C, where the mobility is half that at -40 C.

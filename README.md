@@ -41,7 +41,25 @@ In phase B the incoming reference tap drives both amplifier inputs through the e
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet) in one run of `signoff run signoff/modrail.toml` at commit 65cbd8f, whose run folders held each bench's own figures. Per-channel figures are the worst of the four channels. Mismatch figures are the worst of five fixed-seed samples. A dash means the run gave no value. Rows that are not met stand in signoff/pending with their reasons.
+
+| Row | Limit | typ | slow_cold | fast_hot | Mismatch, typ and slow_cold |
+|---|---|---|---|---|---|
+| Channels regulated (frame) | 4 | 4 | 4 | - | 4 |
+| DC error, frame average | within ±2.5 % | -0.41 % | -0.36 % | - | -0.65 % |
+| Ripple, 2 us slots | 15 mV | 9.3 mV | 9.5 mV | - | 9.6 mV |
+| Settling 1.5 us after the slot opens | 3 mV | 0.45 mV | 0.50 mV | - | 0.50 mV |
+| Loop phase margin, 10 uA and 1 mA | 50 deg | 83.3 deg | 73.2 deg | 89.6 deg | not run |
+| Error amplifier DC gain (loop bench) | 48 to 54 dB | 50.5 to 51.7 dB | 52.0 to 53.5 dB | 49.2 to 49.9 dB | not run |
+| Start-up, bias and taps within 1 % | 30 us | 39.2 us | - | - | not run |
+| READY less the last tap within 1 % | above 0 | -6.5 us | - | - | not run |
+| Line shift, VDD 3.0 to 3.6 V | 15 mV | 0.08 mV | 0.07 mV | 0.10 mV | not run |
+| Quiescent current, VDD and VDDD | 250 uA | 376.5 uA | not run | not run | not run |
+| Reference buffer phase margin | 50 deg | 82.9 deg | 87.0 deg | 73.6 deg | not run |
+| Ripple, 1 us slots (stretch) | 8 mV | 6.2 mV | 5.7 mV | - | not run |
+| Channels regulated, channel 1 at 1 mA and the others unloaded | 4 | 3 | not run | not run | not run |
+
+The frame runs at fast_hot gave no value because ngspice reported a time reversal in the Icarus co-simulation. The start-up figure is not met because the equaliser ties the 0.5 V tap to the divider of the still uncharged OUT1 during the hold, which pulls the taps 22 % low until slots begin, and the start-up run at slow_cold stopped with a time step too small at 7.3 us. The quiescent current of the VDDD supply holds the stdcell drivers of the co-simulated sequencer but not its logic. The printed EAO excursion in the first 200 ns of phase C reads 0.51 to 0.80 V at typ against the 0.3 V that the design review asks for. The design review and its status are in doc/design_review.rst.
 
 ## Setting up and running
 
@@ -59,7 +77,20 @@ CI runs .ci/run, which does both and then `signoff run` on each configuration in
 
 ## Simulation cost
 
-CPU_TABLE
+Each bench runs on one thread. The times are the wall time of each run at typ in the sign-off run above, where eight runs shared the eight cores, so they are close to CPU time. The whole sign-off run took 34 minutes.
+
+| Bench | Simulated | Time at typ |
+|---|---|---|
+| frame | 84 us, sequencer co-simulated | 594 s |
+| frame_1us | 56 us, sequencer co-simulated | 578 s |
+| frame_light | 84 us, sequencer co-simulated | 688 s |
+| startup | 40 us, sequencer co-simulated | 80 s |
+| quiescent | 52 us, sequencer co-simulated | 145 s |
+| loop | four AC sweeps a load | 14 to 18 s |
+| line | four DC sweeps | 18 s |
+| refbuf | one AC sweep | 1 s |
+
+The sequencer on the kit's stdcell transistors ran at about 10 s a simulated microsecond alone (benches/blocks/sequencer.sp), which is why the long benches co-simulate its RTL.
 
 ## Files
 

@@ -10,4 +10,6 @@ An `.ic` holds the outputs at their targets while source stepping scales VDD dow
 
 ## Fix
 
-The frame, frame_1us and quiescent benches start from zero with `uic`, step the supplies up in 200 ns (2 us for quiescent), and precharge each output through a bench switch from a source that follows the supply ramp, so no output ever rises above VDD. The switches open at 2 us, ten time constants of the hold capacitor and its ESR. The outputs then start within 0.1 mV of target.
+The frame, frame_1us and quiescent benches start from zero with `uic`, ramp the supplies up, and precharge each output through a bench switch from a source that follows the supply ramp, so no output ever rises above VDD. The switches open ten time constants of the hold capacitor and its ESR after the ramp, so the outputs start within 0.1 mV of target.
+
+The first run of every corner and mismatch sample then stopped with 'timestep too small' in 16 of 22 frame runs, all within the first 1.3 us, while the supplies came up in 200 ns. Of six variants run for 4 us on the six hardest of these, two finished in every case: a 1 us supply ramp with reltol=1e-4, and a 1 us ramp with rshunt and a 5 ns step. The frame benches use the first.

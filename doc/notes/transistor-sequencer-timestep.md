@@ -2,12 +2,12 @@
 
 ## What failed
 
-The startup and quiescent benches, which simulate the sequencer on the kit's stdcell transistors, stopped with 'timestep too small' at node vdd between 1.5 and 20 us into the run at typ. The sequencer block bench stopped the same way at node clk.
+The startup and quiescent benches first simulated the sequencer on the kit's stdcell transistors, as the plan has it. They stopped with 'timestep too small' between 1.5 and 20 us into the run at typ, at node vdd, and at node vref once the supplies had no source resistance. The sequencer block bench stopped the same way at node clk.
 
 ## Cause
 
-Short runs of variants of each deck (3 to 14 us each) showed three causes. Gear integration of the stdcell transistors fails where trapezoidal integration passes. A 20 ns print step lets the step grow between clock edges until it fails. Any source resistance on the supplies (0.2 ohm, or 1 mohm, with or without a 100 nF decoupling capacitor) stopped the run, while an ideal supply let it finish.
+Short runs of variants of each deck (3 to 14 us each) showed that gear integration of the stdcell transistors fails where trapezoidal integration passes, that a 20 ns print step lets the step grow between clock edges until it fails, and that any source resistance on the supplies stopped the run. With trapezoidal integration, a 5 ns step and ideal supplies both benches still stopped at 9.4 us, at a clock edge, on the first run of all corners. The cause inside the stdcells was not found.
 
 ## Fix
 
-The benches that simulate the transistor-level sequencer use trapezoidal integration, a 5 ns step and supplies with no source resistance. The clock, reset and reference still come through their source resistances. The frame benches, which co-simulate the sequencer RTL, keep the 0.2 ohm supply resistance.
+The startup and quiescent benches now co-simulate the sequencer RTL behind stdcell drivers, like the frame benches, with the supplies behind their source resistance again. The start-up bench uses trapezoidal integration, because gear integration stopped it at 5.6 us during the supply ramp. The quiescent figure for VDDD therefore holds the stdcell drivers but not the sequencer's own logic, and the pending list says so. The sequencer block bench (benches/blocks/sequencer.sp) keeps the transistor netlist for a short run.
