@@ -12,7 +12,7 @@ creference vref 0 1p
 * clock and controls, 2 ns edges through the SoC driver resistance
 vclock clk_src 0 pulse(0 {vddd} 125n 2n 2n 123n 250n)
 rclock clk_src clk 100
-vreset rst_src 0 pwl(0 0 1u 0 202n {vddd})
+vreset rst_src 0 pwl(0 0 1u 0 1.002u {vddd})
 rreset rst_src rst_n 1k
 vmode mode_src 0 {slot_mode*vddd}
 rmode mode_src slot_1us 1k
