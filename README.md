@@ -41,7 +41,7 @@ In phase B the incoming reference tap drives both amplifier inputs through the e
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) in one run of `signoff run signoff/modrail.toml` at commit 65cbd8f, whose run folders held each bench's own figures. Per-channel figures are the worst of the four channels. Mismatch figures are the worst of five fixed-seed samples. A dash means the run gave no value. Rows that are not met stand in signoff/pending with their reasons.
+Every figure below comes from the schematic (no layout is drawn yet) in the run of `signoff run signoff/modrail.toml` that .ci/run made on a clean clone at commit 7b70338, whose run folders held each bench's own figures. An earlier run at commit 65cbd8f, before the RST_N ramp of the frame benches was mended, gave the same figures to the digits quoted here. Per-channel figures are the worst of the four channels. Mismatch figures are the worst of five fixed-seed samples. A dash means the run gave no value. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | typ | slow_cold | fast_hot | Mismatch, typ and slow_cold |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ CI runs .ci/run, which does both and then `signoff run` on each configuration in
 
 ## Simulation cost
 
-Each bench runs on one thread. The times are the wall time of each run at typ in the sign-off run above, where eight runs shared the eight cores, so they are close to CPU time. The whole sign-off run took 34 minutes.
+Each bench runs on one thread. The times are the wall time of each run at typ in the sign-off run above, where eight runs shared the eight cores, so they are close to CPU time. The whole sign-off run took 25 minutes, and all of .ci/run 25 minutes.
 
 | Bench | Simulated | Time at typ |
 |---|---|---|
