@@ -81,14 +81,14 @@ Each bench runs on one thread. The times are the wall time of each run at typ in
 
 | Bench | Simulated | Time at typ |
 |---|---|---|
-| frame | 84 us, sequencer co-simulated | 594 s |
-| frame_1us | 56 us, sequencer co-simulated | 578 s |
-| frame_light | 84 us, sequencer co-simulated | 688 s |
-| startup | 40 us, sequencer co-simulated | 80 s |
-| quiescent | 52 us, sequencer co-simulated | 145 s |
-| loop | four AC sweeps a load | 14 to 18 s |
-| line | four DC sweeps | 18 s |
-| refbuf | one AC sweep | 1 s |
+| frame | 84 us, sequencer co-simulated | 469 s |
+| frame_1us | 56 us, sequencer co-simulated | 384 s |
+| frame_light | 84 us, sequencer co-simulated | 474 s |
+| startup | 40 us, sequencer co-simulated | 53 s |
+| quiescent | 52 us, sequencer co-simulated | 103 s |
+| loop | four AC sweeps a load | 10 s |
+| line | four DC sweeps | 14 s |
+| refbuf | one AC sweep | under 1 s |
 
 The sequencer on the kit's stdcell transistors ran at about 10 s a simulated microsecond alone (benches/blocks/sequencer.sp), which is why the long benches co-simulate its RTL.
 
