@@ -1,5 +1,6 @@
 * Error amplifier
-.subckt erramp VDD VSS R1 R2 R3 R4 F1 F2 F3 F4 SEL1 SEL1B SEL2 SEL2B SEL3 SEL3B SEL4 SEL4B EQ EQB EAO IBP IBN
+.subckt erramp VDD VSS R1 R2 R3 R4 F1 F2 F3 F4 SEL1 SEL1B SEL2 SEL2B SEL3 SEL3B SEL4 SEL4B
++ ON1 ON1B ON2 ON2B ON3 ON3B ON4 ON4B EQ EQB EAO IBP IBN
 
 * reference tap switches
 * 2u/0.5u: under 2 kohm against a 30 kohm tap, small injection
@@ -13,15 +14,17 @@ xsr4n R4 SEL4 INR VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xsr4p R4 SEL4B INR VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * feedback tap switches
-* 2u/0.5u: same as the reference side, so injection is common mode
-xsf1n F1 SEL1 INF VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsf1p F1 SEL1B INF VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsf2n F2 SEL2 INF VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsf2p F2 SEL2B INF VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsf3n F3 SEL3 INF VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsf3p F3 SEL3B INF VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsf4n F4 SEL4 INF VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsf4p F4 SEL4B INF VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* These close with the output switch, not with the reference switch, so the equaliser
+* never ties a tap to a divider whose output is still far from target (start-up hold).
+* 2u/0.5u: same as the reference side
+xsf1n F1 ON1 INF VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsf1p F1 ON1B INF VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsf2n F2 ON2 INF VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsf2p F2 ON2B INF VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsf3n F3 ON3 INF VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsf3p F3 ON3B INF VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsf4n F4 ON4 INF VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsf4p F4 ON4B INF VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * equaliser
 * 2u/0.5u: settles the two inputs within phase B

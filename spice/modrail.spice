@@ -8,7 +8,8 @@ xtaps t125 t120 t075 t060 t050 VSS taps
 
 * error amplifier and pass stage
 xerramp VDD VSS t050 t060 t075 t125 FB1 FB2 FB3 FB4
-+ sel1_h sel1_hb sel2_h sel2_hb sel3_h sel3_hb sel4_h sel4_hb equ_h equ_hb eao ib_eap ib_ean erramp
++ sel1_h sel1_hb sel2_h sel2_hb sel3_h sel3_hb sel4_h sel4_hb
++ on1_h on1_hb on2_h on2_hb on3_h on3_hb on4_h on4_hb equ_h equ_hb eao ib_eap ib_ean erramp
 xpass VDD VSS eao OUT1 OUT2 OUT3 OUT4
 + on1_h on1_hb on2_h on2_hb on3_h on3_hb on4_h on4_hb drive_h drive_hb ib_buf pass_stage
 
