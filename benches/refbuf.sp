@@ -1,14 +1,11 @@
-* Reference buffer loop gain with its tap string
+Reference buffer loop gain with its tap string and the error amplifier it drives
 .option reltol=1e-4
+.param state=4
 
 * supplies and bias
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
 xbias vdd vddd 0 ib_ref ib_eap ib_ean ib_buf bias_ok bias
-
-* bias loads for the unused outputs
-xl2 ib_eap ib_eap vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xl3 ib_ean ib_ean vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xl4 ib_buf ib_buf vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * reference through its source impedance
@@ -16,42 +13,92 @@ vref vsrc 0 1.2
 rref vsrc vref 1k
 cref vref 0 1p
 
-* buffer and tap string
+* buffer and tap string, loop opened at fb by a series source
+* The gate of the input pair at fb draws no current, so the voltage ratio across the
+* source is the loop gain.
 xbuf vdd 0 vref fb top ib_ref refbuf
 xtaps top t120 t075 t060 t050 0 taps
+vinj fb t120 dc 0 ac 0
 
-* tap switch load
-ctop top 0 250f
-c075 t075 0 250f
-c060 t060 0 250f
-c050 t050 0 250f
+* error amplifier as the tap load, in phase B of the channel under test
+* Phase B ties both amplifier inputs to one tap, which is the largest load that a tap
+* sees. Channel 4 loads TOP itself, channel 1 the 0.5 V tap.
+xerramp vdd 0 t050 t060 t075 top f1 f2 f3 f4
++ sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b
++ off offb off offb off offb off offb on onb eao ib_eap ib_ean erramp
+vsel1 sel1_src 0 0
+vselb1 sel1b_src 0 {vdd}
+vsel2 sel2_src 0 0
+vselb2 sel2b_src 0 {vdd}
+vsel3 sel3_src 0 0
+vselb3 sel3b_src 0 {vdd}
+vsel4 sel4_src 0 0
+vselb4 sel4b_src 0 {vdd}
+veq on_src 0 {vdd}
+veqb onb_src 0 0
+voff off_src 0 0
+voffb offb_src 0 {vdd}
+rsel1 sel1_src sel1 1k
+rsel1b sel1b_src sel1b 1k
+rsel2 sel2_src sel2 1k
+rsel2b sel2b_src sel2b 1k
+rsel3 sel3_src sel3 1k
+rsel3b sel3b_src sel3b 1k
+rsel4 sel4_src sel4 1k
+rsel4b sel4b_src sel4b 1k
+req on_src on 1k
+reqb onb_src onb 1k
+roff off_src off 1k
+roffb offb_src offb 1k
 
-* loop broken at fb
-lbrk t120 fb 1e6
-cbrk fb inj 1
-vinj inj 0 dc 0 ac 1
+* outputs at target behind their dividers, switches open
+vout1 out1 0 1.0
+vout2 out2 0 1.2
+vout3 out3 0 1.5
+vout4 out4 0 2.5
+xdiv1 out1 f1 0 divider
+xdiv2 out2 f2 0 divider
+xdiv3 out3 f3 0 divider
+xdiv4 out4 f4 0 divider
+
+* follower gate of the pass stage on EAO
+xfollow fd eao pg pg sg13_hv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+ipg vdd pg 30u
+rfd fd 0 1k
 
 .control
-* check the operating point
-op
-let vtop = v(top)
-let vt120 = v(t120)
-echo "top_v = $&vtop"
-echo "t120_v = $&vt120"
-* take the loop gain from the injection at fb
-ac dec 40 1 1g
-let loop = -v(t120)/v(fb)
-let mag = db(loop)
-let ph = 180/pi*cph(loop)
-* find gain, crossover and margins
-meas ac dc_gain_db find mag at=1
-meas ac ugf_hz when mag=0 fall=1
-meas ac ph_ugf find ph at=ugf_hz
-let pm = 180 + ph_ugf
-echo "phase_margin_deg = $&pm"
-meas ac f180 when ph=-180 fall=1
-meas ac mag180 find mag at=f180
-let gmargin = -mag180
-echo "gain_margin_db = $&gmargin"
+let supply = @vvdd[dc]
+set vhigh = "$&supply"
+foreach channel 4 1
+  * select the channel under test
+  foreach other 1 2 3 4
+    alter vsel$other dc = 0
+    alter vselb$other dc = $vhigh
+  end
+  alter vsel$channel dc = $vhigh
+  alter vselb$channel dc = 0
+  op
+  let vtop = v(top)
+  let vt120 = v(t120)
+  echo "top_v = $&vtop"
+  echo "t120_v = $&vt120"
+
+  * loop gain across the injection source
+  alter vinj acmag = 1
+  ac dec 40 1 1g
+  let loop = -v(t120)/v(fb)
+  let mag = db(loop)
+  let ph = 180/pi*cph(loop)
+  meas ac dc_gain_db find mag at=1
+  meas ac ugf_hz when mag=0 fall=1
+  meas ac ph_ugf find ph at=ugf_hz
+  let pm = 180 + ph_ugf
+  echo "phase_margin_deg = $&pm"
+  meas ac f180 when ph=-180 fall=1
+  meas ac mag180 find mag at=f180
+  let gmargin = -mag180
+  echo "gain_margin_db = $&gmargin"
+  alter vinj acmag = 0
+end
 .endc
 .end
