@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 RTL := rtl/slot_sequencer.sv
 
-.PHONY: all rtl cosim test clean signoff
+.PHONY: all rtl cosim test clean signoff crossings
 
 all: rtl cosim
 
@@ -44,3 +44,7 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Block benches at the crossings of the specification's ranges, outside CI
+crossings: all
+	bash scripts/crossings.sh
