@@ -9,10 +9,10 @@ summary="$out/summary.txt"
 : > "$summary"
 
 listing() {
-  python3 -c 'import sys, tomllib; print(" ".join(item["name"] for item in tomllib.load(open(sys.argv[1], "rb"))[sys.argv[2]]))' "$config" "$1"
+  python3 -c 'import sys, tomllib; print(" ".join(item["name"] for item in tomllib.load(open(sys.argv[1], "rb"))[sys.argv[2]]))' "$1" "$2"
 }
-benches=$(listing bench) || exit 1
-corners=$(listing corner) || exit 1
+benches=$(listing benches/blocks/blocks.toml bench) || exit 1
+corners=$(listing "$config" corner) || exit 1
 failed=0
 
 # Run every block bench at every crossing, one at a time

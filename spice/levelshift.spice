@@ -26,7 +26,9 @@ xmweak1 WEAK1 VSS VDD VDD sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps
 xmweak2 WEAK2 VSS WEAK1 VDD sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmweak3 WEAK3 VSS WEAK2 VDD sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmweak4 ABSENT VSS WEAK3 VDD sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmhold ABSENT PRESENT VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 0.3u/40u: under 1 uA, enough to beat leakage, so that xmsense wins at ss, -40 C,
+* VDD 3.6 V and VDDD 1.08 V with margin
+xmhold ABSENT PRESENT VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmpresp PRESENT ABSENT VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpresn PRESENT ABSENT VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 4u/4u gate: about 70 fF to VDD
