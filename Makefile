@@ -8,13 +8,15 @@ PYTHON ?= python3
 
 RTL := rtl/slot_sequencer.sv
 
-.PHONY: all rtl cosim test clean signoff
+.PHONY: all rtl cosim gds picture test clean signoff
 
-all: rtl cosim
+all: rtl cosim gds
 
 rtl: build/rtl/slot_sequencer.spice build/rtl/sg13g2_stdcell.spice
 
 cosim: build/cosim/sequencer_cosim.vvp
+
+gds: build/gds/erramp.gds
 
 # Synthesise onto the kit's stdcells
 build/rtl/slot_sequencer.json: $(RTL) scripts/synth.ys
@@ -35,6 +37,14 @@ build/rtl/sg13g2_stdcell.spice: $(STDCELL_SPICE)
 build/cosim/sequencer_cosim.vvp: $(RTL) benches/cosim/sequencer_cosim.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -o $@ -s sequencer_cosim $(RTL) benches/cosim/sequencer_cosim.sv
+
+# Draw the error amplifier from the kit's PCells
+build/gds/erramp.gds: scripts/layout_erramp.py spice/erramp.spice
+	$(PYTHON) scripts/layout_erramp.py $@
+
+# Redraw the layout picture in doc/
+picture: build/gds/erramp.gds
+	$(PYTHON) scripts/layout_png.py $< doc/erramp_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,12 @@
 modrail loop gain, one channel held in phase C
 .option rshunt=1e9
+.include spice/bias.spice
+.include spice/refbuf.spice
+.include spice/taps.spice
+.include spice/erramp.spice
+.include spice/pass_stage.spice
+.include spice/divider.spice
+.include spice/levelshift.spice
 .include spice/modrail.spice
 .include benches/include/held_channel.spice
 .param iload=1m

@@ -102,8 +102,4 @@ xrloadp VL VX VSS rppd w=0.5u l=1520u b=0
 xpren EAO EQ VX VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xprep EAO EQB VX VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* estimated wire loads
-xcw_inr INR VSS cparasitic c=20f
-xcw_inf INF VSS cparasitic c=20f
-xcw_eao EAO VSS cparasitic c=30f
 .ends erramp
