@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -52,6 +53,15 @@ def read(path, cell_name):
     return layout, tops[0]
 
 
+def check_netlist(path, cell_name):
+    """The netlist must define the cell checked, so the layout is the one that was extracted."""
+    if not Path(path).is_file():
+        raise CheckError(f"no netlist at {path}")
+    text = Path(path).read_text(errors="replace")
+    if not re.search(rf"(?im)^\.subckt\s+{re.escape(cell_name)}(\s|$)", text):
+        raise CheckError(f"{path} defines no subcircuit {cell_name}")
+
+
 def region(layout, cell, name):
     """All shapes of one layer under the cell, flat and merged."""
     index = layout.find_layer(*LAYERS[name])
@@ -94,6 +104,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Count LU.b and wide-line spacing violations in a layout.")
     parser.add_argument("layout")
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
+    parser.add_argument("--netlist", help="extracted netlist that must define the same cell")
     parser.add_argument("--require", default="Activ,pSD,Cont,Metal1",
                         help="layers that must hold shapes, with commas between them")
     args = parser.parse_args(argv)
@@ -101,6 +112,8 @@ def main(argv=None):
     # Read the layout and every layer that the rules use
     try:
         layout, cell = read(args.layout, args.cell)
+        if args.netlist:
+            check_netlist(args.netlist, cell.name)
         required = [name.strip() for name in args.require.split(",") if name.strip()]
         unknown = [name for name in required if name not in LAYERS]
         if unknown:

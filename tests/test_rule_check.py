@@ -249,3 +249,18 @@ def test_unknown_cell(tmp_path):
     sketch = Sketch()
     result = run(sketch.write(tmp_path), "--cell", "absent")
     assert result.returncode != 0
+
+
+def test_netlist_of_the_same_cell(tmp_path):
+    print("a netlist that defines the checked cell, and one that does not")
+    sketch = Sketch()
+    path = sketch.write(tmp_path)
+    good = tmp_path / "good.spice"
+    good.write_text("* extracted\n.subckt TOP A B\n.ends TOP\n")
+    other = tmp_path / "other.spice"
+    other.write_text("* extracted\n.subckt TOPLESS A B\n.ends TOPLESS\n")
+    assert run(path, "--netlist", str(good)).returncode == 0
+    result = run(path, "--netlist", str(other))
+    assert result.returncode != 0
+    assert "lu_b_violations" not in result.stdout
+    assert run(path, "--netlist", str(tmp_path / "absent.spice")).returncode != 0
