@@ -41,7 +41,9 @@ In phase B the incoming reference tap drives both amplifier inputs through the e
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) in the run of `signoff run signoff/modrail.toml` that .ci/run made on a clean clone at commit 7b70338, whose run folders held each bench's own figures. An earlier run at commit 65cbd8f, before the RST_N ramp of the frame benches was mended, gave the same figures to the digits quoted here. Per-channel figures are the worst of the four channels. Mismatch figures are the worst of five fixed-seed samples. A dash means the run gave no value. Rows that are not met stand in signoff/pending with their reasons.
+Every figure below comes from the schematic, before the error amplifier was drawn, in the run of `signoff run signoff/modrail.toml` that .ci/run made on a clean clone at commit 7b70338, whose run folders held each bench's own figures. An earlier run at commit 65cbd8f, before the RST_N ramp of the frame benches was mended, gave the same figures to the digits quoted here. Per-channel figures are the worst of the four channels. Mismatch figures are the worst of five fixed-seed samples. A dash means the run gave no value. Rows that are not met stand in signoff/pending with their reasons.
+
+The error amplifier is now drawn, and every bench of signoff/modrail.toml simulates its extraction in place of its schematic and estimated wire loads. Only the loop bench has been run that way so far (typ, the same margins as in doc/layout.md), so the figures below are still those of the schematic. The drawn core, its own sign-off configuration signoff/erramp.toml and its figures are described in doc/layout.md.
 
 | Row | Limit | typ | slow_cold | fast_hot | Mismatch, typ and slow_cold |
 |---|---|---|---|---|---|
@@ -63,7 +65,7 @@ The frame runs at fast_hot gave no value because ngspice reported a time reversa
 
 ## Setting up and running
 
-You need the machine image of this project (ngspice 45, Yosys with read_slang, Icarus Verilog, the IHP SG13G2 kit under PDK_ROOT) and the sign-off tool `signoff`, which the project uses to judge every figure. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+You need the machine image of this project (ngspice 45, Yosys with read_slang, Icarus Verilog, KLayout with its Python module, the IHP SG13G2 kit under PDK_ROOT) and the sign-off tool `signoff`, which the project uses to judge every figure. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 To set up a fresh machine and run the main job, building everything from source and signing off:
 
@@ -100,7 +102,7 @@ The sequencer on the kit's stdcell transistors ran at about 10 s a simulated mic
 | rtl/ | slot sequencer |
 | benches/ | sign-off decks, with block benches in benches/blocks/ |
 | benches/cosim/ | the RTL wrapper and stdcell drivers that the frame benches co-simulate |
-| scripts/ | synthesis, netlist writer and the waveform measurements |
-| tests/ | pytest cases of the measurements, with their inputs in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and notes on design failures |
+| scripts/ | synthesis, netlist writer, waveform measurements, the erramp layout, its picture and the own rule check |
+| tests/ | pytest cases of the measurements and the rule check, with their inputs in tests/cases/ and planted faults in tests/faults/ |
+| signoff/ | sign-off configurations (the macro and the drawn erramp), the locked limits and the pending list |
+| doc/ | design review, layout guide and picture, and notes on design failures |
