@@ -92,6 +92,8 @@ Each bench runs on one thread. The times are the wall time of each run at typ in
 | line | four DC sweeps | 14 s |
 | refbuf | one AC sweep | under 1 s |
 
+A whole run of signoff/erramp.toml (DRC, LVS, extraction, the loop bench at three corners, the rule check and the planted layout fault) took 79 s with `-j 2`.
+
 The sequencer on the kit's stdcell transistors ran at about 10 s a simulated microsecond alone (benches/blocks/sequencer.sp), which is why the long benches co-simulate its RTL.
 
 ## Files
