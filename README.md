@@ -43,7 +43,7 @@ In phase B the incoming reference tap drives both amplifier inputs through the e
 
 Every figure below comes from the schematic, before the error amplifier was drawn, in the run of `signoff run signoff/modrail.toml` that .ci/run made on a clean clone at commit 7b70338, whose run folders held each bench's own figures. An earlier run at commit 65cbd8f, before the RST_N ramp of the frame benches was mended, gave the same figures to the digits quoted here. Per-channel figures are the worst of the four channels. Mismatch figures are the worst of five fixed-seed samples. A dash means the run gave no value. Rows that are not met stand in signoff/pending with their reasons.
 
-The error amplifier is now drawn, and every bench of signoff/modrail.toml simulates its extraction in place of its schematic and estimated wire loads. Only the loop bench has been run that way so far (typ, the same margins as in doc/layout.md), so the figures below are still those of the schematic. The drawn core, its own sign-off configuration signoff/erramp.toml and its figures are described in doc/layout.md.
+The error amplifier is now drawn, and every bench of signoff/modrail.toml simulates its extraction in place of its schematic and estimated wire loads. Only the loop bench and the frame bench at typ have been run that way so far (their figures are in doc/layout.md), so the figures below are still those of the schematic. The drawn core, its own sign-off configuration signoff/erramp.toml and its figures are described in doc/layout.md.
 
 | Row | Limit | typ | slow_cold | fast_hot | Mismatch, typ and slow_cold |
 |---|---|---|---|---|---|
