@@ -58,6 +58,6 @@ These come from `signoff run signoff/erramp.toml -j 2` on the drawn core and fro
 
 The schematic with estimated wire loads gave a worst margin of 83.3, 73.2 and 89.6 deg at the three corners, so the extraction costs about 2 deg at typ, 5 deg at slow_cold and 1 deg at fast_hot. The loop bench of signoff/modrail.toml at typ, now on the extracted core, gave the same margins as the typ column above.
 
-The frame bench of signoff/modrail.toml at typ (`signoff sim signoff/modrail.toml frame --corner typ`) also ran on the extracted core. It regulated all four channels with a worst DC error of -0.42 %, ripple of 10.0 mV and settling of 0.39 mV, against -0.41 %, 9.3 mV and 0.45 mV on the schematic. One fixed-seed mismatch sample gave -0.60 %, 10.4 mV and 0.31 mV. Each of these runs took about 13 minutes of wall time on a machine shared with other runs, against 469 s for the schematic in the README, so the extraction may lengthen every frame-based bench.
+The frame bench of signoff/modrail.toml at typ (`signoff sim signoff/modrail.toml frame --corner typ`) also ran on the extracted core. It regulated all four channels with a worst DC error of -0.42 %, ripple of 10.0 mV and settling of 0.39 mV, against -0.41 %, 9.3 mV and 0.45 mV on the schematic. One fixed-seed mismatch sample gave -0.60 %, 10.4 mV and 0.31 mV. Each of these runs took about 13 minutes of wall time, while the same bench on the schematic (`--schematic --samples 0`, now without the estimated wire loads) took 526 s on the same shared machine and gave -0.42 %, 9.5 mV and 0.26 mV. The extraction therefore lengthens every frame-based bench by about half.
 
-The core measures 69.0 by 215.3 um (14,861 um2 in signoff's figure), with 47 devices drawn as 71 units, of which 8 are dummies. The extraction holds about 980 fF of wiring capacitance. EAO carries 42 fF (the schematic estimated 30 fF), and the amplifier inputs INR and INF carry 115 and 123 fF, of which 35 and 47 fF couple to TAILP through the gate bars over the TAILP well.
+The core measures 69.0 by 215.3 um (14,861 um2 in signoff's figure), with 47 devices drawn as 71 units, of which 8 are dummies. The extraction holds about 980 fF of wiring capacitance. EAO carries 42 fF (the schematic estimated 30 fF), and the amplifier inputs INR and INF carry 115 and 123 fF, of which 35 and 47 fF couple to TAILP. That difference of 12 fF between the two inputs has not yet been weighed against the equaliser's charge balance.
