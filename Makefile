@@ -14,7 +14,7 @@ all: rtl cosim
 
 rtl: build/rtl/slot_sequencer.spice build/rtl/sg13g2_stdcell.spice
 
-cosim: build/cosim/sequencer_cosim.vvp
+cosim: build/cosim/sequencer_cosim.so
 
 # Synthesise onto the kit's stdcells
 build/rtl/slot_sequencer.json: $(RTL) scripts/synth.ys
@@ -31,10 +31,14 @@ build/rtl/sg13g2_stdcell.spice: $(STDCELL_SPICE)
 	mkdir -p build/rtl
 	cp $< $@
 
-# Compile the RTL for co-simulation in the frame benches
-build/cosim/sequencer_cosim.vvp: $(RTL) benches/cosim/sequencer_cosim.sv
+# Compile the RTL for co-simulation in the whole-macro benches
+# vlnggen names the library after the wrapper and leaves it in its working folder.
+# It builds without --timing, so the model evaluates on input changes only.
+build/cosim/sequencer_cosim.so: $(RTL) benches/cosim/sequencer_cosim.v
+	rm -rf build/cosim/sequencer_cosim_obj_dir $@
 	mkdir -p build/cosim
-	iverilog -g2012 -o $@ -s sequencer_cosim $(RTL) benches/cosim/sequencer_cosim.sv
+	cd build/cosim && ngspice -b vlnggen ../../benches/cosim/sequencer_cosim.v ../../$(RTL) >vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	@test -f $@ || { tail -20 build/cosim/vlnggen.log; echo "vlnggen wrote no $@" >&2; exit 1; }
 
 test:
 	$(PYTHON) -m pytest -q tests

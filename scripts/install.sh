@@ -9,7 +9,7 @@ if ! command -v make >/dev/null; then
 fi
 
 # Check the EDA tools of the machine image
-for tool in ngspice yosys iverilog signoff; do
+for tool in ngspice yosys iverilog verilator g++ signoff; do
   if ! command -v "$tool" >/dev/null; then
     echo "install: $tool is missing from this machine" >&2
     exit 1

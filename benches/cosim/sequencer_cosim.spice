@@ -27,5 +27,5 @@ xtx_ready READY a_ready VDD VSS sg13g2_buf_1
 
 .model cosim_adc adc_bridge(in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p)
 .model cosim_dac dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=0.1n t_fall=0.1n input_load=1e-15)
-.model cosim_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer_cosim.vvp"] delay=10p
+.model cosim_rtl d_cosim simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=10p
 .ends sequencer_cosim

@@ -7,7 +7,7 @@ module sequencer_cosim (
     output logic [10:0] out
 );
 
-  // Keep one vector each way, because the co-simulation bridge maps ports by position
+  // Keep one vector each way, because vlnggen reorders separate ports
   slot_sequencer sequencer (
       .clk     (in[0]),
       .rst_n   (in[1]),
