@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 RTL := rtl/slot_sequencer.sv
 
-.PHONY: all rtl cosim test clean signoff
+.PHONY: all rtl cosim rtl_check test clean signoff
 
 all: rtl cosim
 
@@ -39,6 +39,18 @@ build/cosim/sequencer_cosim.so: $(RTL) benches/cosim/sequencer_cosim.v
 	mkdir -p build/cosim
 	cd build/cosim && ngspice -b vlnggen ../../benches/cosim/sequencer_cosim.v ../../$(RTL) >vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	@test -f $@ || { tail -20 build/cosim/vlnggen.log; echo "vlnggen wrote no $@" >&2; exit 1; }
+
+# Run the sequencer testbench on the RTL and on the synthesised netlist
+STDCELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
+rtl_check: build/rtl/slot_sequencer.json
+	mkdir -p build/rtl_tb
+	iverilog -g2012 -o build/rtl_tb/rtl.vvp -s slot_sequencer_tb $(RTL) benches/rtl/slot_sequencer_tb.sv
+	vvp -n build/rtl_tb/rtl.vvp | tee build/rtl_tb/rtl.log
+	grep -qx PASS build/rtl_tb/rtl.log
+	iverilog -g2012 -DFUNCTIONAL -o build/rtl_tb/netlist.vvp -s slot_sequencer_tb build/rtl/slot_sequencer.v \
+		$(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v benches/rtl/slot_sequencer_tb.sv
+	vvp -n build/rtl_tb/netlist.vvp | tee build/rtl_tb/netlist.log
+	grep -qx PASS build/rtl_tb/netlist.log
 
 test:
 	$(PYTHON) -m pytest -q tests

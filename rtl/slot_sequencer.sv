@@ -16,82 +16,85 @@ module slot_sequencer #(
     output logic       ready
 );
 
-  // The hold counter starts two edges late, behind the synchronisers, so it
-  // stops two short of the hold to raise READY on edge HOLD_CYCLES.
+  // The counter starts on the edge after the release, and slot 1 opens one
+  // edge after it stops, so READY rises on edge HOLD_CYCLES + 1.
   localparam int HOLD_LAST = HOLD_CYCLES - 3;
 
-  logic [1:0] bias_sync;
-  logic [1:0] reset_sync;
+  logic       clear_n;
+  logic [1:0] release_sync;
+  logic       released;
   logic [1:0] mode_sync;
-  logic       run_allowed;
   logic [6:0] hold_count;
   logic       hold_done;
   logic       running;
+  logic       start;
   logic       short_slots;
   logic [2:0] cycle;
   logic       last_cycle;
   logic [3:0] slot;
+  logic [3:0] slot_fall;
   logic       first_rise;
   logic       first_fall;
-  logic [3:0] slot_fall;
+  logic       drive1_rise;
+  logic       drive1_fall;
 
-  // Synchronise the asynchronous inputs
-  always_ff @(posedge clk or negedge bias_ok) begin
-    if (!bias_ok) begin
-      bias_sync  <= 2'b00;
-      reset_sync <= 2'b00;
-      mode_sync  <= 2'b00;
-    end else begin
-      bias_sync  <= {bias_sync[0], 1'b1};
-      reset_sync <= {reset_sync[0], rst_n};
-      mode_sync  <= {mode_sync[0], slot_1us};
-    end
+  // Assert the reset at once and release it through the synchroniser
+  assign clear_n = rst_n & bias_ok;
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) release_sync <= 2'b00;
+    else release_sync <= {release_sync[0], 1'b1};
   end
 
-  assign run_allowed = bias_sync[1] & reset_sync[1];
+  assign released = release_sync[1];
 
-  // Count the power-on hold once, whatever RST_N does later
+  // Synchronise the slot length
   always_ff @(posedge clk or negedge bias_ok) begin
-    if (!bias_ok) begin
-      hold_count <= '0;
-      hold_done  <= 1'b0;
-    end else if (run_allowed && !hold_done) begin
-      hold_count <= hold_count + 7'd1;
-      if (hold_count == 7'(HOLD_LAST)) hold_done <= 1'b1;
-    end
+    if (!bias_ok) mode_sync <= 2'b00;
+    else mode_sync <= {mode_sync[0], slot_1us};
   end
+
+  // Count the power-on hold, which only BIAS_OK low repeats
+  always_ff @(posedge clk or negedge released) begin
+    if (!released) hold_count <= '0;
+    else if (!hold_done) hold_count <= hold_count + 7'd1;
+  end
+
+  always_ff @(posedge clk or negedge bias_ok) begin
+    if (!bias_ok) hold_done <= 1'b0;
+    else if (hold_count == 7'(HOLD_LAST)) hold_done <= 1'b1;
+  end
+
+  // Open slot 1 on the next rising edge once held
+  // The release clears RUNNING, so START can only be high once released.
+  assign start = hold_done & ~running;
 
   assign last_cycle = short_slots ? (cycle[1:0] == 2'b11) : (cycle == 3'b111);
 
   // Step the slots
-  always_ff @(posedge clk or negedge bias_ok) begin
-    if (!bias_ok) begin
+  // The reset values are the hold: channel 1 selected and equalised, every switch open.
+  always_ff @(posedge clk or negedge released) begin
+    if (!released) begin
       running     <= 1'b0;
       short_slots <= 1'b0;
       cycle       <= 3'd0;
       slot        <= 4'b0001;
       first_rise  <= 1'b1;
+      drive1_rise <= 1'b0;
       on          <= 4'b0000;
-    end else if (!(run_allowed && hold_done)) begin
-      running     <= 1'b0;
+    end else if (start) begin
+      running     <= 1'b1;
       short_slots <= mode_sync[1];
       cycle       <= 3'd0;
-      slot        <= 4'b0001;
+      drive1_rise <= 1'b1;
+    end else if (running && last_cycle) begin
+      cycle       <= 3'd0;
+      slot        <= {slot[2:0], slot[3]};
       first_rise  <= 1'b1;
+      drive1_rise <= slot[3];
       on          <= 4'b0000;
-    end else if (!running) begin
-      // Open slot 1 straight in phase C, because the hold has equalised it
-      running    <= 1'b1;
-      cycle      <= 3'd1;
-      first_rise <= 1'b0;
-      on         <= 4'b0001;
-    end else if (last_cycle) begin
-      cycle      <= 3'd0;
-      slot       <= {slot[2:0], slot[3]};
-      first_rise <= 1'b1;
-      on         <= 4'b0000;
       if (slot[3]) short_slots <= mode_sync[1];
-    end else begin
+    end else if (running) begin
       cycle      <= cycle + 3'd1;
       first_rise <= 1'b0;
       on         <= first_rise ? slot : on;
@@ -99,13 +102,21 @@ module slot_sequencer #(
   end
 
   // Delay the slot and equalise edges by half a period
-  always_ff @(negedge clk or negedge bias_ok) begin
-    if (!bias_ok) begin
-      first_fall <= 1'b1;
-      slot_fall  <= 4'b0001;
+  // On the falling edge before slot 1 opens they drop to zero, which ends the
+  // hold with a break, so slot 1 passes through phases A and B like the others.
+  always_ff @(negedge clk or negedge released) begin
+    if (!released) begin
+      slot_fall   <= 4'b0001;
+      first_fall  <= 1'b1;
+      drive1_fall <= 1'b0;
+    end else if (start) begin
+      slot_fall   <= 4'b0000;
+      first_fall  <= 1'b0;
+      drive1_fall <= 1'b0;
     end else begin
-      first_fall <= first_rise;
-      slot_fall  <= slot;
+      slot_fall   <= slot;
+      first_fall  <= first_rise;
+      drive1_fall <= drive1_rise;
     end
   end
 
@@ -116,7 +127,8 @@ module slot_sequencer #(
 
   // Release PG from its park in the equalise phase already, so that the
   // follower's kick on EAO settles under the preset before the switch closes.
-  // Only one select changes at an edge and RUNNING changes while none does.
-  assign drive = running & (|sel);
+  // Channel 1 has its own pair, which the reset clears, because SEL1 rises
+  // in the hold. Only one term changes at any edge, and a reset only lowers terms.
+  assign drive = (drive1_rise & drive1_fall) | sel[1] | sel[2] | sel[3];
 
 endmodule
