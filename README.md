@@ -37,7 +37,9 @@ A slot is 8 clock periods of the 4 MHz clock, or 4 with SLOT_1US high, and the c
 | B, equalise | 125 to 250 ns | 1 | 1 | 1 | 0 |
 | C, conduct | 250 ns to slot end | 1 | 0 | 1 | 1 |
 
-In phase B the incoming reference tap drives both amplifier inputs through the equaliser, EAO is preset to the replica level VX, and PG is released from its park while every output switch is still open. After power-on the sequencer holds SEL1 and EQ high with every switch open until BIAS_OK and RST_N have both been high for 96 clock periods, then raises READY and opens slot 1 in phase C. BIAS_OK stays low until the bias runs and VDD is above about 2.6 V. A later reset restarts cycling within three clock periods without a new hold, and SLOT_1US is taken at the start of a frame. READY reflects the sequencer only: if CLK stops, one output switch may stay closed and the other outputs are not served.
+In phase B the incoming reference tap drives both amplifier inputs through the equaliser, EAO is preset to the replica level VX, and PG is released from its park while every output switch is still open. After power-on the sequencer holds SEL1 and EQ high with every switch open until BIAS_OK and RST_N have both been high for 96 clock periods. It then drops SEL1 and EQ on the falling clock edge before slot 1, raises READY on the next rising edge, and takes slot 1 through phases A and B like every other slot. BIAS_OK stays low until the bias runs and VDD is above about 2.6 V.
+
+RST_N low opens every output switch, parks PG and returns SEL1 and EQ to the hold at once, without a clock, and its release passes through a two-stage synchroniser. A later reset (BIAS_OK staying high) restarts cycling within three clock periods without a new hold, and BIAS_OK low returns the sequencer to its power-on state. SLOT_1US is taken at the start of a frame. Every control is a flop output, or the AND of a rising-edge and a falling-edge flop of which only one changes at any edge. DRIVE is the OR of such ANDs, of which only one changes at any edge, and a reset only lowers them. READY reflects the sequencer only: if CLK stops, one output switch may stay closed and the other outputs are not served.
 
 ## Results
 
@@ -63,7 +65,7 @@ The frame runs at fast_hot gave no value because ngspice reported a time reversa
 
 ## Setting up and running
 
-You need the machine image of this project (ngspice 45, Yosys with read_slang, Icarus Verilog, the IHP SG13G2 kit under PDK_ROOT) and the sign-off tool `signoff`, which the project uses to judge every figure. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+You need the machine image of this project (ngspice 45 with its vlnggen script, Verilator 5 and g++, Yosys with read_slang, Icarus Verilog, the IHP SG13G2 kit under PDK_ROOT) and the sign-off tool `signoff`, which the project uses to judge every figure. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 To set up a fresh machine and run the main job, building everything from source and signing off:
 
@@ -99,7 +101,8 @@ The sequencer on the kit's stdcell transistors ran at about 10 s a simulated mic
 | spice/ | block subcircuits and the top |
 | rtl/ | slot sequencer |
 | benches/ | sign-off decks, with block benches in benches/blocks/ |
-| benches/cosim/ | the RTL wrapper and stdcell drivers that the frame benches co-simulate |
+| benches/cosim/ | the RTL wrapper and stdcell drivers that the whole-macro benches co-simulate with Verilator |
+| benches/rtl/ | the sequencer's self-checking testbench, run by `make rtl_check` on the RTL and on the synthesised netlist |
 | scripts/ | synthesis, netlist writer and the waveform measurements |
 | tests/ | pytest cases of the measurements, with their inputs in tests/cases/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
