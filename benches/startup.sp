@@ -26,7 +26,7 @@ rmode mode_src slot_1us 1k
 xanalog vdd vddd 0 vref out1 out2 out3 out4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_analog
 xsequencer vddd 0 clk rst_n slot_1us bias_ok sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive ready sequencer_cosim
 
-* hold capacitors and light loads
+* hold capacitors, starting empty and unloaded
 chold1 out1 esr1 1u
 resr1 esr1 0 0.2
 chold2 out2 esr2 1u
@@ -39,12 +39,19 @@ resr4 esr4 0 0.2
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(ready) v(xanalog.xcore.t125) v(xanalog.xcore.t120) v(xanalog.xcore.t075)
+save v(vdd) v(ready) v(equ) v(out1) v(out2) v(out3) v(out4)
++ v(xanalog.xcore.t125) v(xanalog.xcore.t120) v(xanalog.xcore.t075)
 + v(xanalog.xcore.t060) v(xanalog.xcore.t050) v(xanalog.xcore.ib_ref)
 + v(xanalog.xcore.ib_eap) v(xanalog.xcore.ib_ean) v(xanalog.xcore.ib_buf)
-tran 20n 40u uic
-wrdata startup.txt v(vdd) v(ready) v(xanalog.xcore.t125) v(xanalog.xcore.t120) v(xanalog.xcore.t075)
+
+* run on until a dozen slots after READY, with the outputs charging from zero
+tran 20n 66u uic
+wrdata startup.txt v(vdd) v(ready) v(equ) v(xanalog.xcore.t125) v(xanalog.xcore.t120) v(xanalog.xcore.t075)
 + v(xanalog.xcore.t060) v(xanalog.xcore.t050) v(xanalog.xcore.ib_ref)
 + v(xanalog.xcore.ib_eap) v(xanalog.xcore.ib_ean) v(xanalog.xcore.ib_buf)
+meas tran out1_end_v find v(out1) at=65.9u
+meas tran out2_end_v find v(out2) at=65.9u
+meas tran out3_end_v find v(out3) at=65.9u
+meas tran out4_end_v find v(out4) at=65.9u
 .endc
 .end

@@ -17,6 +17,12 @@ PORTS = [
 ]
 SUPPLIES = {"VDD": "VDD", "VSS": "VSS"}
 
+# Estimated wire load of a net, for a route of about 20 um plus 10 um a sink
+# at 0.1 fF/um. Without it a node holds only gate and junction charge, and the
+# kit's MOS models stopped transient runs with a time step too small.
+WIRE_BASE_FF = 2.0
+WIRE_SINK_FF = 1.0
+
 
 def read_kit_cells(path):
     """Return {cell: (ports, text)} from the kit's stdcell SPICE file."""
@@ -79,6 +85,7 @@ def write(json_path, kit_path, out_path):
     # Write the instances in kit port order
     body = []
     used = set()
+    sinks = {}
     for index, (instance, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
         if kind not in kit:
@@ -95,17 +102,29 @@ def write(json_path, kit_path, out_path):
             if len(bits) != 1 or not isinstance(bits[0], int):
                 raise SystemExit(f"error: {instance} ({kind}) port {port} is tied to a constant {bits}")
             nodes.append(names[bits[0]])
+            if cell["port_directions"].get(port) == "input":
+                sinks[names[bits[0]]] = sinks.get(names[bits[0]], 0) + 1
+            else:
+                sinks.setdefault(names[bits[0]], 0)
         body.append(f"xc{index} {' '.join(nodes)} {kind}\n")
+
+    # Load every net with its estimated wire
+    loads = []
+    for index, (net, count) in enumerate(sorted(sinks.items())):
+        load = WIRE_BASE_FF + WIRE_SINK_FF * count
+        loads.append(f"xcw{index} {net} VSS cparasitic c={load:g}f\n")
 
     with open(out_path, "w") as out:
         out.write("* Slot sequencer on sg13g2_stdcell, written by scripts/netlist_spice.py from the Yosys netlist\n")
         out.write(f".subckt slot_sequencer {' '.join(port for port, _ in PORTS)}\n")
         out.writelines(body)
+        out.write("* estimated wire loads\n")
+        out.writelines(loads)
         out.write(".ends slot_sequencer\n\n")
         for kind in sorted(used):
             out.write(kit[kind][1])
             out.write("\n")
-    print(f"netlist_spice: {len(body)} cells of {len(used)} kinds written to {out_path}")
+    print(f"netlist_spice: {len(body)} cells of {len(used)} kinds and {len(loads)} wire loads written to {out_path}")
 
 
 def main(argv=None):

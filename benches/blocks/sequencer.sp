@@ -1,5 +1,7 @@
 Sequencer on stdcell transistors
-.option method=trap
+.option method=gear reltol=1e-4
+
+* supply of the level shifter loads, and the controls through their source resistance
 vddd vddd 0 {vddd}
 vclk clk_src 0 pulse(0 {vddd} 125n 2n 2n 123n 250n)
 rclk clk_src clk 100
@@ -7,16 +9,38 @@ vrst rst_src 0 pwl(0 0 0.3u 0 0.302u {vddd})
 rrst rst_src rst_n 1k
 vbias bias_src 0 pwl(0 0 0.5u 0 0.502u {vddd})
 rbias bias_src bias_ok 1k
-vmode mode 0 0
-xseq vddd 0 clk rst_n mode bias_ok sel1 sel2 sel3 sel4 on1 on2 on3 on4 eq drive ready slot_sequencer
+vmode mode_src 0 0
+rmode mode_src slot_1us 1k
+
+* sequencer on its own supply, loaded like the macro
+.include benches/include/sequencer_logic.spice
+
 .control
-save v(ready) v(sel1) v(on1) v(sel4) v(on4) v(eq) v(drive)
-tran 5n 10u
-meas tran ready_us when v(ready)=0.6 rise=1
-let hold_cycles = (ready_us - 2u) / 250n
+save v(logic_ready) v(logic_sel1) v(logic_on1) v(logic_on4) v(logic_eq) v(logic_drive) i(vsupplylogic)
+tran 5n 42u
+
+* hold and slot 1
+meas tran ready_t when v(logic_ready)=0.6 rise=1
+let hold_cycles = (ready_t - 0.5u) / 250n
 echo "hold_cycles = $&hold_cycles"
-meas tran on4_rise when v(on4)=0.6 rise=1
-meas tran sel4_rise when v(sel4)=0.6 rise=1
-meas tran eq_rise when v(eq)=0.6 rise=2
+meas tran drive_up when v(logic_drive)=0.6 rise=1
+meas tran on1_close when v(logic_on1)=0.6 rise=1
+let phase_b_ns = (on1_close - drive_up) / 1n
+let first_close_ns = (on1_close - ready_t) / 1n
+echo "phase_b_ns = $&phase_b_ns"
+echo "first_close_ns = $&first_close_ns"
+meas tran on4_close when v(logic_on4)=0.6 rise=1
+let on4_after_ready_us = (on4_close - ready_t) / 1u
+echo "on4_after_ready_us = $&on4_after_ready_us"
+
+* VDDD current of the logic, in the hold and over two whole frames
+meas tran frame_start when v(logic_on1)=0.6 rise=1
+meas tran frame_stop when v(logic_on1)=0.6 rise=3
+meas tran ihold avg i(vsupplylogic) from=5u to=20u
+meas tran iframes avg i(vsupplylogic) from=frame_start to=frame_stop
+let ihold_logic_ua = -1e6 * ihold
+let ivddd_logic_ua = -1e6 * iframes
+echo "ihold_logic_ua = $&ihold_logic_ua"
+echo "ivddd_logic_ua = $&ivddd_logic_ua"
 .endc
 .end

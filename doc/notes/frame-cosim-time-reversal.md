@@ -21,6 +21,8 @@ The whole-macro benches now co-simulate the sequencer RTL with Verilator. `make 
 | ripple_mv | 7.5 to 8.7 mV |
 | settling_mv | 0.01 to 0.13 mV |
 
+The co-simulator costs nothing that can be seen. Run side by side at typ on the same RTL (commit be3c2c3), the frame bench took 552 s of CPU with Verilator and 557 s with Icarus, and the two gave the same figures to the digits printed. The 469 s of the last sign-off run (Icarus) came from a less loaded machine. The analog solver sets the cost.
+
 ## Still open
 
 The d_cosim model prints 'XSPICE time is behind vtime' (57 times in that run). It is a notice, printed when ngspice takes a step that ends about 1 ps before the time at which the co-simulator last produced an output. The Verilator model holds no time, so nothing is lost, and sign-off did not void the run. The five mismatch samples at fast_hot were not run here.
