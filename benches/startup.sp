@@ -1,7 +1,7 @@
 modrail start-up from a 10 us supply ramp
 .include benches/cosim/sequencer_cosim.spice
 .include spice/modrail.spice
-.option method=trap
+.option method=gear reltol=1e-4
 
 * supplies ramped together in 10 us behind their source resistance
 vsupply vdd_src 0 pwl(0 0 10u {vdd})
@@ -21,8 +21,6 @@ vmode mode_src 0 0
 rmode mode_src slot_1us 1k
 
 * whole macro, with the sequencer RTL behind stdcell drivers
-* The transistor-level sequencer stopped this run with a time step too small, and so
-* did gear integration here.
 xanalog vdd vddd 0 vref out1 out2 out3 out4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_analog
 xsequencer vddd 0 clk rst_n slot_1us bias_ok sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive ready sequencer_cosim
 

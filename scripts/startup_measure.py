@@ -15,11 +15,14 @@ TAPS = {"t050": 0.5, "t060": 0.6, "t075": 0.75, "t120": 1.2, "t125": 1.25}
 BIAS = ("ib_ref", "ib_eap", "ib_ean", "ib_buf")
 BAND = 0.01
 
-# Each slot's reference switch closes as EQ rises and shares charge between the
-# tap and the amplifier input, and the input pair kicks it again as phase C
-# begins. Samples up to BLANK_S after each EQ rise are left out, so a tap is
-# judged on its value in the rest of every slot.
-BLANK_S = 0.5e-6
+# After READY every tap is judged in the second half of each slot only. As EQ
+# rises the reference switch shares the tap's charge with the amplifier inputs,
+# which sit at the divider voltage of an output that may still be empty, and the
+# break at the end of each slot kicks the tap again. The samples from PRE_S
+# before each EQ rise (the break, which starts one period early for slot 1) to
+# BLANK_S after it are left out, and a tap must be within the band in the rest.
+PRE_S = 0.25e-6
+BLANK_S = 1.0e-6
 
 # The run must hold this many slots after READY, so that the final values are
 # read with the outputs charging, not in the hold.
@@ -27,11 +30,13 @@ SLOTS_AFTER_READY = 12
 FINAL_SLOTS = 4
 
 
-def judged(time, blank_starts):
-    """Mask of the samples outside every blanking window."""
+def judged(time, rises):
+    """Mask of the samples outside every blanking window, one for each EQ rise and
+    one for the slot that follows the last."""
+    period = float(np.median(np.diff(rises)))
     keep = np.ones(len(time), dtype=bool)
-    for start in blank_starts:
-        keep &= ~((time >= start) & (time <= start + BLANK_S))
+    for rise in np.append(rises, rises[-1] + period):
+        keep &= ~((time >= rise - PRE_S) & (time <= rise + BLANK_S))
     return keep
 
 

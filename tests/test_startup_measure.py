@@ -25,8 +25,9 @@ def write(case, path):
     """Each signal is [final, start delay in us, time constant in us]; bias entries give the diode drive.
 
     After READY, EQ rises 125 ns into every slot, and each tap then dips by kick_pct
-    for kick_ns. A held tap sits at its held value until READY and
-    settles from there. A late kick dips one tap in one slot well after EQ rises.
+    for kick_ns, and again by break_pct in the break from 200 to 150 ns before the
+    next EQ rise. A held tap sits at its held value until READY and settles from
+    there. A late kick dips one tap in one slot well after EQ rises.
     """
     step = 5e-9
     time = np.arange(0, case["stop_us"] * 1e-6, step)
@@ -47,6 +48,9 @@ def write(case, path):
         equ[time < ready] = 1.2
     columns["v(equ)"] = equ
     kick = np.where(phase < case.get("kick_ns", 0.0) * 1e-9, case.get("kick_pct", 0.0) / 100.0, 0.0)
+    for start in starts[1:]:
+        before = (time >= start - 75e-9) & (time < start - 25e-9)
+        kick[before] = case.get("break_pct", 0.0) / 100.0
 
     for name, (final, delay, tau) in case["taps"].items():
         rise = np.clip(time - delay * 1e-6, 0, None)
@@ -129,43 +133,43 @@ def test_tap_judged_against_nominal(tmp_path):
 def test_early_ready_gives_negative_margin(tmp_path):
     print("READY before the taps settle")
     case = load()
-    case["ready_us"] = 5.0
+    case["ready_us"] = 3.3
     case["stop_us"] = 40.0
     result, figures = run(case, tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures["ready_margin_us"] == pytest.approx(5.0 - settle(2.0, 1.5), abs=0.02)
+    assert figures["ready_margin_us"] == pytest.approx(3.3 - settle(2.0, 1.5), abs=0.02)
     assert figures["ready_margin_us"] < 0
 
 
 def test_tap_held_low_until_ready(tmp_path):
     print("0.5 V tap held 22 % low in the hold, settling after READY")
     case = load()
-    case["held"] = {"t050": [0.39, 1.0]}
+    case["held"] = {"t050": [0.39, 1.1]}
     result, figures = run(case, tmp_path)
     assert result.returncode == 0, result.stderr
-    settled = 34.0 + math.log(0.11 / 0.005)
+    settled = 34.0 + 1.1 * math.log(0.11 / 0.005)
     assert figures["settle_us"] == pytest.approx(settled, abs=0.02)
-    assert figures["ready_margin_us"] == pytest.approx(-math.log(0.11 / 0.005), abs=0.02)
+    assert figures["ready_margin_us"] == pytest.approx(34.0 - settled, abs=0.02)
 
 
 def test_late_kick_is_judged(tmp_path):
-    print("1.25 V tap dipping 2 % for 100 ns, 700 ns after EQ rises in slot 3")
+    print("1.25 V tap dipping 2 % for 100 ns, 1.2 us after EQ rises in slot 3")
     case = load()
-    case["late_kick"] = {"tap": "t125", "slot": 3, "after_ns": 700, "width_ns": 100, "pct": 2.0}
+    case["late_kick"] = {"tap": "t125", "slot": 3, "after_ns": 1200, "width_ns": 100, "pct": 2.0}
     result, figures = run(case, tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures["settle_us"] == pytest.approx(34.0 + 3 * 2.0 + 0.125 + 0.8, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(34.0 + 3 * 2.0 + 0.125 + 1.3, abs=0.01)
     assert figures["ready_margin_us"] < 0
 
 
 def test_slot_kick_outlasting_the_blank(tmp_path):
-    print("every slot kicks the taps by 30 % for 800 ns")
+    print("every slot kicks the taps by 30 % for 1.2 us")
     case = load()
-    case.update({"kick_pct": 30.0, "kick_ns": 800.0})
+    case.update({"kick_pct": 30.0, "kick_ns": 1200.0})
     result, figures = run(case, tmp_path)
     assert result.returncode == 0, result.stderr
     last_slot = 34.0 + 12 * 2.0 + 0.125
-    assert figures["settle_us"] == pytest.approx(last_slot + 0.8, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(last_slot + 1.2, abs=0.01)
     assert figures["ready_margin_us"] < -20
 
 
