@@ -1,7 +1,7 @@
 modrail start-up from a 10 us supply ramp
 .include benches/cosim/sequencer_cosim.spice
 .include spice/modrail.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * supplies ramped together in 10 us behind their source resistance
 vsupply vdd_src 0 pwl(0 0 10u {vdd})
