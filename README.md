@@ -53,7 +53,7 @@ Every figure below comes from the schematic (no layout is drawn yet) in the run 
 | Settling 1.5 us after the slot opens | 3 mV | 0.45 mV | 0.50 mV | - | 0.50 mV |
 | Loop phase margin, 10 uA and 1 mA | 50 deg | 83.3 deg | 73.2 deg | 89.6 deg | not run |
 | Error amplifier DC gain (loop bench) | 48 to 54 dB | 50.5 to 51.7 dB | 52.0 to 53.5 dB | 49.2 to 49.9 dB | not run |
-| Start-up, bias and taps within 1 % | 30 us | 39.2 us | - | - | not run |
+| Start-up, bias within 1 % of final and every tap within 1 % of nominal, outside slot switching | 30 us | 39.2 us | - | - | not run |
 | READY less the last tap within 1 % | above 0 | -6.5 us | - | - | not run |
 | Line shift, VDD 3.0 to 3.6 V | 15 mV | 0.08 mV | 0.07 mV | 0.10 mV | not run |
 | Quiescent current, VDD and VDDD | 250 uA | 376.5 uA | not run | not run | not run |
@@ -61,7 +61,17 @@ Every figure below comes from the schematic (no layout is drawn yet) in the run 
 | Ripple, 1 us slots (stretch) | 8 mV | 6.2 mV | 5.7 mV | - | not run |
 | Channels regulated, channel 1 at 1 mA and the others unloaded | 4 | 3 | not run | not run | not run |
 
-The frame runs at fast_hot gave no value because ngspice reported a time reversal in the Icarus co-simulation. The start-up figure is not met because the equaliser ties the 0.5 V tap to the divider of the still uncharged OUT1 during the hold, which pulls the taps 22 % low until slots begin, and the start-up run at slow_cold stopped with a time step too small at 7.3 us. The quiescent current of the VDDD supply holds the stdcell drivers of the co-simulated sequencer but not its logic. The printed EAO excursion in the first 200 ns of phase C reads 0.51 to 0.80 V at typ against the 0.3 V that the design review asks for. The design review and its status are in doc/design_review.rst.
+The frame runs at fast_hot gave no value because ngspice reported a time reversal in the Icarus co-simulation. The start-up figure was not met because the equaliser tied the 0.5 V tap to the divider of the still uncharged OUT1 during the hold, which pulled the taps 22 % low until slots began, and the start-up run at slow_cold stopped with a time step too small at 7.3 us.
+
+Since that run the sequencer is co-simulated with Verilator, the feedback switches close with the output switch, and the start-up bench runs with KLU to more than a dozen slots after READY while the outputs charge from zero. Each tap is judged against its nominal voltage (0.5, 0.6, 0.75, 1.2 and 1.25 V). Every tap is switched into the amplifier in every slot and dips by up to 50 % in phase B while the outputs are still empty, so after READY a tap is judged only from 1 us after EQ rises to 250 ns before the next EQ rise, and it must be within 1 % of nominal there in every slot. A tap held low or still settling fails. Single runs of these benches, outside a sign-off run, gave the figures below.
+
+| Run | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| startup settle_us (limit 30 us) | 10.06 us | 10.11 us | 10.02 us |
+| startup ready_margin_us (limit above 0) | 22.56 us | 23.77 us | 21.60 us |
+| frame regulated_channels, nominal | 4 | not run | 4 |
+
+The typ start-up run was made before KLU was added to the bench. The fast_hot frame run used the RTL of commit 12b9d86, before the reset and slot 1 changes. The quiescent current of the VDDD supply holds the stdcell drivers of the co-simulated sequencer but not its logic. The printed EAO excursion in the first 200 ns of phase C reads 0.51 to 0.80 V at typ against the 0.3 V that the design review asks for. The design review and its status are in doc/design_review.rst.
 
 ## Setting up and running
 
@@ -86,7 +96,7 @@ Each bench runs on one thread. The times are the wall time of each run at typ in
 | frame | 84 us, sequencer co-simulated | 469 s |
 | frame_1us | 56 us, sequencer co-simulated | 384 s |
 | frame_light | 84 us, sequencer co-simulated | 474 s |
-| startup | 40 us, sequencer co-simulated | 53 s |
+| startup | 40 us, sequencer co-simulated | 53 s (66 us with KLU: 357 s at slow_cold, 372 s at fast_hot) |
 | quiescent | 52 us, sequencer co-simulated | 103 s |
 | loop | four AC sweeps a load | 10 s |
 | line | four DC sweeps | 14 s |
