@@ -8,13 +8,13 @@ PYTHON ?= python3
 
 RTL := rtl/slot_sequencer.sv
 
-.PHONY: all rtl cosim gds picture test clean signoff crossings
+.PHONY: all rtl cosim gds picture rtl_check test clean signoff crossings
 
 all: rtl cosim gds
 
 rtl: build/rtl/slot_sequencer.spice build/rtl/sg13g2_stdcell.spice
 
-cosim: build/cosim/sequencer_cosim.vvp
+cosim: build/cosim/sequencer_cosim.so
 
 gds: build/gds/erramp.gds
 
@@ -33,10 +33,26 @@ build/rtl/sg13g2_stdcell.spice: $(STDCELL_SPICE)
 	mkdir -p build/rtl
 	cp $< $@
 
-# Compile the RTL for co-simulation in the frame benches
-build/cosim/sequencer_cosim.vvp: $(RTL) benches/cosim/sequencer_cosim.sv
+# Compile the RTL for co-simulation in the whole-macro benches
+# vlnggen names the library after the wrapper and leaves it in its working folder.
+# It builds without --timing, so the model evaluates on input changes only.
+build/cosim/sequencer_cosim.so: $(RTL) benches/cosim/sequencer_cosim.v
+	rm -rf build/cosim/sequencer_cosim_obj_dir $@
 	mkdir -p build/cosim
-	iverilog -g2012 -o $@ -s sequencer_cosim $(RTL) benches/cosim/sequencer_cosim.sv
+	cd build/cosim && ngspice -b vlnggen ../../benches/cosim/sequencer_cosim.v ../../$(RTL) >vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	@test -f $@ || { tail -20 build/cosim/vlnggen.log; echo "vlnggen wrote no $@" >&2; exit 1; }
+
+# Run the sequencer testbench on the RTL and on the synthesised netlist
+STDCELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
+rtl_check: build/rtl/slot_sequencer.json
+	mkdir -p build/rtl_tb
+	iverilog -g2012 -o build/rtl_tb/rtl.vvp -s slot_sequencer_tb $(RTL) benches/rtl/slot_sequencer_tb.sv
+	vvp -n build/rtl_tb/rtl.vvp | tee build/rtl_tb/rtl.log
+	grep -qx PASS build/rtl_tb/rtl.log
+	iverilog -g2012 -DFUNCTIONAL -o build/rtl_tb/netlist.vvp -s slot_sequencer_tb build/rtl/slot_sequencer.v \
+		$(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v benches/rtl/slot_sequencer_tb.sv
+	vvp -n build/rtl_tb/netlist.vvp | tee build/rtl_tb/netlist.log
+	grep -qx PASS build/rtl_tb/netlist.log
 
 # Draw the error amplifier from the kit's PCells
 build/gds/erramp.gds: scripts/layout_erramp.py spice/erramp.spice
