@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 RTL := rtl/slot_sequencer.sv
 
-.PHONY: all rtl cosim test clean signoff
+.PHONY: all rtl cosim test clean signoff review review-frame-10ua review-frame-out2-5ma
 
 all: rtl cosim
 
@@ -41,6 +41,15 @@ test:
 
 signoff: all
 	signoff run signoff/modrail.toml
+
+# Review runs outside CI, recorded in doc/review-runs whatever their result
+review: review-frame-10ua review-frame-out2-5ma
+
+review-frame-10ua: all
+	bash scripts/review_run.sh frame_10ua
+
+review-frame-out2-5ma: all
+	bash scripts/review_run.sh frame_out2_5ma
 
 clean:
 	rm -rf build

@@ -10,16 +10,16 @@ vsupplyd vddd 0 {vddd}
 vreference vref_src 0 1.2
 rreference vref_src vref 1k
 
-xcore vdd vddd 0 vref out1 out2 out3 out4 fb_amp1 fb_amp2 fb_amp3 fb_amp4
+xcore vdd vdd vdd vdd vdd vddd vddd 0 vref out1 out2 out3 out4 fb_amp1 fb_amp2 fb_amp3 fb_amp4 pre1 pre2 pre3 pre4 pregnd1 pregnd2 pregnd3 pregnd4
 + sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_core
 
 * dividers, with a series injection source between each divider and the amplifier
 * The amplifier input is a switch into a gate, so its impedance stays far above the
 * 100 kohm of the divider up to the crossover and voltage injection reads the loop gain.
-xdiv1 out1 fb_div1 0 divider
-xdiv2 out2 fb_div2 0 divider
-xdiv3 out3 fb_div3 0 divider
-xdiv4 out4 fb_div4 0 divider
+xdiv1 out1 fb_div1 pre1 pregnd1 0 divider
+xdiv2 out2 fb_div2 pre2 pregnd2 0 divider
+xdiv3 out3 fb_div3 pre3 pregnd3 0 divider
+xdiv4 out4 fb_div4 pre4 pregnd4 0 divider
 vinject1 fb_amp1 fb_div1 dc 0 ac 0
 vinject2 fb_amp2 fb_div2 dc 0 ac 0
 vinject3 fb_amp3 fb_div3 dc 0 ac 0

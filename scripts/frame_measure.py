@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveform import WaveformError, at, average, crossings, load_table, logic_level, window  # noqa: E402
+from waveform import WaveformError, at, average, crossings, integral, load_table, logic_level, window  # noqa: E402
 
 TARGETS = (1.0, 1.2, 1.5, 2.5)
 CHANNELS = len(TARGETS)
@@ -16,6 +16,7 @@ BAND_PCT = 2.5
 DRIFT_LIMIT_V = 0.2e-3
 SETTLE_AFTER_S = 1.5e-6
 KICK_WINDOW_S = 200e-9
+SWITCH_TAIL_S = 62.5e-9
 DC_FRAMES = 2
 DRIFT_FRAMES = 4
 
@@ -85,8 +86,14 @@ def measure(table, targets=TARGETS):
 
     dc_start, dc_stop = frames[-DC_FRAMES][0], frames[-1][1]
 
+    # Take output currents for all channels or none
+    senses = [f"i(vsense{channel})" for channel in range(1, CHANNELS + 1)]
+    missing = [name for name in senses if name not in table]
+    if 0 < len(missing) < CHANNELS:
+        raise WaveformError(f"table lacks {', '.join(missing)}")
+
     results = {"dc_error_pct": [], "ripple_mv": [], "settling_mv": [], "eao_excursion_v": [],
-               "end_of_slot_v": [], "drift_mv_per_frame": []}
+               "end_of_slot_v": [], "drift_mv_per_frame": [], "kick_charge_pc": [], "kick_slots": []}
     regulated = 0
     for channel in range(1, CHANNELS + 1):
         out = table[f"out{channel}"]
@@ -124,6 +131,24 @@ def measure(table, targets=TARGETS):
                 kicks.append(at(time, eao, slot[1]) - float(np.min(early)))
             results["eao_excursion_v"].append(max(kicks))
 
+        # Charge into an output that opened its slot above target
+        sense = senses[channel - 1]
+        if not missing:
+            charges = []
+            for slot in own:
+                opened = previous_open[slot]
+                if opened is None:
+                    opened = slot[0]
+                if at(time, out, opened) <= target:
+                    continue
+                stop = slot[1] + SWITCH_TAIL_S
+                later = [other[0] for other in slots if other[0] > slot[0]]
+                if later:
+                    stop = min(stop, later[0])
+                charges.append(1e12 * integral(time, table[sense], slot[0], stop))
+            results["kick_slots"].append(len(charges))
+            results["kick_charge_pc"].append(max(charges) if charges else 0.0)
+
         if in_order[channel - 1] and within and abs(drift) < DRIFT_LIMIT_V:
             regulated += 1
 
@@ -135,7 +160,8 @@ def measure(table, targets=TARGETS):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", nargs="?", help="wrdata table (default: $SIGNOFF_DIR/frame.txt)")
-    parser.add_argument("--figures", default="regulated_channels,dc_error_pct,ripple_mv,settling_mv,eao_excursion_v",
+    parser.add_argument("--figures", default="regulated_channels,dc_error_pct,ripple_mv,settling_mv,"
+                        "drift_mv_per_frame,kick_charge_pc,kick_slots",
                         help="comma-separated figures to print")
     args = parser.parse_args(argv)
     path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "frame.txt")

@@ -96,3 +96,9 @@ def average(time, value, start, stop):
     """Time average over [start, stop]."""
     times, values = window(time, value, start, stop)
     return float(np.trapezoid(values, times) / (stop - start))
+
+
+def integral(time, value, start, stop):
+    """Time integral over [start, stop]."""
+    times, values = window(time, value, start, stop)
+    return float(np.trapezoid(values, times))

@@ -1,5 +1,5 @@
 * Feedback divider
-.subckt divider OUT FB VSS
+.subckt divider OUT FB PRE PREGND VSS
 
 * upper and lower halves
 * four 50 kohm units each, 2u wide with nine bends, for 0.1 % ratio matching
@@ -12,7 +12,14 @@ xrbot2 BOT1 BOT2 VSS rppd w=2u l=36.5u b=9
 xrbot3 BOT2 BOT3 VSS rppd w=2u l=36.5u b=9
 xrbot4 BOT3 VSS VSS rppd w=2u l=36.5u b=9
 
-* estimated wire load
+* precharge divider
+* PREGND is grounded only in phase B, so these draw about 2 uA averaged over a frame.
+* 1u/380u: 100 kohm each, 50 kohm at PRE, settles the amplifier inputs within 60 ns
+xrpre1 OUT PRE VSS rppd w=1u l=380u b=0
+xrpre2 PRE PREGND VSS rppd w=1u l=380u b=0
+
+* estimated wire loads
 xcw_fb FB VSS cparasitic c=20f
+xcw_pre PRE VSS cparasitic c=20f
 
 .ends divider

@@ -1,21 +1,24 @@
 * Error amplifier
-.subckt erramp VDD VSS R1 R2 R3 R4 F1 F2 F3 F4 SEL1 SEL1B SEL2 SEL2B SEL3 SEL3B SEL4 SEL4B
+.subckt erramp VDD VSS R1 R2 R3 R4 F1 F2 F3 F4 PRE1 PRE2 PRE3 PRE4 PREGND1 PREGND2 PREGND3 PREGND4 SEL1 SEL1B SEL2 SEL2B SEL3 SEL3B SEL4 SEL4B
 + ON1 ON1B ON2 ON2B ON3 ON3B ON4 ON4B EQ EQB EAO IBP IBN
 
 * reference tap switches
+* These close with the output switch. The inputs reach the tap level in phase B from
+* the precharge dividers, so the tap only supplies the last few millivolts and the
+* reference buffer is not kicked at the slot opening.
 * 2u/0.5u: under 2 kohm against a 30 kohm tap, small injection
-xsr1n R1 SEL1 INR VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsr1p R1 SEL1B INR VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsr2n R2 SEL2 INR VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsr2p R2 SEL2B INR VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsr3n R3 SEL3 INR VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsr3p R3 SEL3B INR VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsr4n R4 SEL4 INR VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsr4p R4 SEL4B INR VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsr1n R1 ON1 INR VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsr1p R1 ON1B INR VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsr2n R2 ON2 INR VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsr2p R2 ON2B INR VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsr3n R3 ON3 INR VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsr3p R3 ON3B INR VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsr4n R4 ON4 INR VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsr4p R4 ON4B INR VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * feedback tap switches
-* These close with the output switch, not with the reference switch, so the equaliser
-* never ties a tap to a divider whose output is still far from target (start-up hold).
+* These close with the output switch too, so the equaliser never ties a divider whose
+* output is still far from target to a tap (start-up hold).
 * 2u/0.5u: same as the reference side
 xsf1n F1 ON1 INF VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsf1p F1 ON1B INF VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -25,6 +28,24 @@ xsf3n F3 ON3 INF VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xsf3p F3 ON3B INF VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsf4n F4 ON4 INF VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsf4p F4 ON4B INF VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* input precharge
+* In phase B the selected precharge divider drives INR, and the equaliser carries it to
+* INF. PB joins INR, not INF, because INR recovers through the tap and INF only through
+* the 100 kohm feedback divider, so the turn-off charge leaves a cut error, never a pull.
+* 2u/0.5u NMOS: PRE is near the tap level while selected and the divider is grounded
+xpsel1 PRE1 SEL1 PB VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpsel2 PRE2 SEL2 PB VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpsel3 PRE3 SEL3 PB VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpsel4 PRE4 SEL4 PB VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprec PB EQ INR VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Every precharge divider has its own ground switch, because a shared foot would join
+* the outputs through their dividers while it floats.
+* 10u/0.5u: about 300 ohm, under 2 mV of error at PRE
+xpgnd1 PREGND1 EQ VSS VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xpgnd2 PREGND2 EQ VSS VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xpgnd3 PREGND3 EQ VSS VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xpgnd4 PREGND4 EQ VSS VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * equaliser
 * 2u/0.5u: settles the two inputs within phase B
@@ -105,5 +126,6 @@ xprep EAO EQB VX VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * estimated wire loads
 xcw_inr INR VSS cparasitic c=20f
 xcw_inf INF VSS cparasitic c=20f
+xcw_pb PB VSS cparasitic c=15f
 xcw_eao EAO VSS cparasitic c=30f
 .ends erramp

@@ -1,29 +1,31 @@
 * modrail top
-.subckt modrail_core VDD VDDD VSS VREF OUT1 OUT2 OUT3 OUT4 FB1 FB2 FB3 FB4 SEL1 SEL2 SEL3 SEL4 ON1 ON2 ON3 ON4 EQ DRIVE BIAS_OK
+* Every block has its own supply port here, so a testbench can read its current.
+.subckt modrail_core VDD_BIAS VDD_REFBUF VDD_ERRAMP VDD_PASS VDD_SHIFT VDDD_BIAS VDDD_SHIFT VSS VREF OUT1 OUT2 OUT3 OUT4 FB1 FB2 FB3 FB4 PRE1 PRE2 PRE3 PRE4 PREGND1 PREGND2 PREGND3 PREGND4 SEL1 SEL2 SEL3 SEL4 ON1 ON2 ON3 ON4 EQ DRIVE BIAS_OK
 
 * bias and references
-xbias VDD VDDD VSS ib_ref ib_eap ib_ean ib_buf BIAS_OK bias
-xrefbuf VDD VSS VREF t120 t125 ib_ref refbuf
+xbias VDD_BIAS VDDD_BIAS VSS ib_ref ib_eap ib_ean ib_buf BIAS_OK bias
+xrefbuf VDD_REFBUF VSS VREF t120 t125 ib_ref refbuf
 xtaps t125 t120 t075 t060 t050 VSS taps
 
 * error amplifier and pass stage
-xerramp VDD VSS t050 t060 t075 t125 FB1 FB2 FB3 FB4
+xerramp VDD_ERRAMP VSS t050 t060 t075 t125 FB1 FB2 FB3 FB4 PRE1 PRE2 PRE3 PRE4 PREGND1 PREGND2 PREGND3 PREGND4
 + sel1_h sel1_hb sel2_h sel2_hb sel3_h sel3_hb sel4_h sel4_hb
 + on1_h on1_hb on2_h on2_hb on3_h on3_hb on4_h on4_hb equ_h equ_hb eao ib_eap ib_ean erramp
-xpass VDD VSS eao OUT1 OUT2 OUT3 OUT4
+xpass VDD_PASS VSS eao OUT1 OUT2 OUT3 OUT4
++ sel1_h sel1_hb sel2_h sel2_hb sel3_h sel3_hb sel4_h sel4_hb
 + on1_h on1_hb on2_h on2_hb on3_h on3_hb on4_h on4_hb drive_h drive_hb ib_buf pass_stage
 
 * level shifters
-xls_sel1 VDDD VDD VSS SEL1 sel1_h sel1_hb levelshift
-xls_sel2 VDDD VDD VSS SEL2 sel2_h sel2_hb levelshift
-xls_sel3 VDDD VDD VSS SEL3 sel3_h sel3_hb levelshift
-xls_sel4 VDDD VDD VSS SEL4 sel4_h sel4_hb levelshift
-xls_on1 VDDD VDD VSS ON1 on1_h on1_hb levelshift
-xls_on2 VDDD VDD VSS ON2 on2_h on2_hb levelshift
-xls_on3 VDDD VDD VSS ON3 on3_h on3_hb levelshift
-xls_on4 VDDD VDD VSS ON4 on4_h on4_hb levelshift
-xls_equ VDDD VDD VSS EQ equ_h equ_hb levelshift
-xls_drive VDDD VDD VSS DRIVE drive_h drive_hb levelshift
+xls_sel1 VDDD_SHIFT VDD_SHIFT VSS SEL1 sel1_h sel1_hb levelshift
+xls_sel2 VDDD_SHIFT VDD_SHIFT VSS SEL2 sel2_h sel2_hb levelshift
+xls_sel3 VDDD_SHIFT VDD_SHIFT VSS SEL3 sel3_h sel3_hb levelshift
+xls_sel4 VDDD_SHIFT VDD_SHIFT VSS SEL4 sel4_h sel4_hb levelshift
+xls_on1 VDDD_SHIFT VDD_SHIFT VSS ON1 on1_h on1_hb levelshift
+xls_on2 VDDD_SHIFT VDD_SHIFT VSS ON2 on2_h on2_hb levelshift
+xls_on3 VDDD_SHIFT VDD_SHIFT VSS ON3 on3_h on3_hb levelshift
+xls_on4 VDDD_SHIFT VDD_SHIFT VSS ON4 on4_h on4_hb levelshift
+xls_equ VDDD_SHIFT VDD_SHIFT VSS EQ equ_h equ_hb levelshift
+xls_drive VDDD_SHIFT VDD_SHIFT VSS DRIVE drive_h drive_hb levelshift
 
 * estimated wire loads, 100 to 300 um runs at about 0.1 fF/um
 xcw_t125 t125 VSS cparasitic c=40f
@@ -35,6 +37,14 @@ xcw_fb1 FB1 VSS cparasitic c=30f
 xcw_fb2 FB2 VSS cparasitic c=30f
 xcw_fb3 FB3 VSS cparasitic c=30f
 xcw_fb4 FB4 VSS cparasitic c=30f
+xcw_pre1 PRE1 VSS cparasitic c=30f
+xcw_pre2 PRE2 VSS cparasitic c=30f
+xcw_pre3 PRE3 VSS cparasitic c=30f
+xcw_pre4 PRE4 VSS cparasitic c=30f
+xcw_pregnd1 PREGND1 VSS cparasitic c=20f
+xcw_pregnd2 PREGND2 VSS cparasitic c=20f
+xcw_pregnd3 PREGND3 VSS cparasitic c=20f
+xcw_pregnd4 PREGND4 VSS cparasitic c=20f
 xcw_ibref ib_ref VSS cparasitic c=20f
 xcw_ibeap ib_eap VSS cparasitic c=20f
 xcw_ibean ib_ean VSS cparasitic c=20f
@@ -53,13 +63,13 @@ xcw_biasok BIAS_OK VSS cparasitic c=20f
 .ends modrail_core
 
 .subckt modrail_analog VDD VDDD VSS VREF OUT1 OUT2 OUT3 OUT4 SEL1 SEL2 SEL3 SEL4 ON1 ON2 ON3 ON4 EQ DRIVE BIAS_OK
-xcore VDD VDDD VSS VREF OUT1 OUT2 OUT3 OUT4 fb1 fb2 fb3 fb4 SEL1 SEL2 SEL3 SEL4 ON1 ON2 ON3 ON4 EQ DRIVE BIAS_OK modrail_core
+xcore VDD VDD VDD VDD VDD VDDD VDDD VSS VREF OUT1 OUT2 OUT3 OUT4 fb1 fb2 fb3 fb4 pre1 pre2 pre3 pre4 pregnd1 pregnd2 pregnd3 pregnd4 SEL1 SEL2 SEL3 SEL4 ON1 ON2 ON3 ON4 EQ DRIVE BIAS_OK modrail_core
 
 * feedback dividers
-xdiv1 OUT1 fb1 VSS divider
-xdiv2 OUT2 fb2 VSS divider
-xdiv3 OUT3 fb3 VSS divider
-xdiv4 OUT4 fb4 VSS divider
+xdiv1 OUT1 fb1 pre1 pregnd1 VSS divider
+xdiv2 OUT2 fb2 pre2 pregnd2 VSS divider
+xdiv3 OUT3 fb3 pre3 pregnd3 VSS divider
+xdiv4 OUT4 fb4 pre4 pregnd4 VSS divider
 .ends modrail_analog
 
 .subckt modrail VDD VDDD VSS VREF CLK RST_N SLOT_1US READY OUT1 OUT2 OUT3 OUT4

@@ -1,5 +1,6 @@
 * Pass stage
-.subckt pass_stage VDD VSS EAO OUT1 OUT2 OUT3 OUT4 ON1 ON1B ON2 ON2B ON3 ON3B ON4 ON4B DRIVE DRIVEB IB
+.subckt pass_stage VDD VSS EAO OUT1 OUT2 OUT3 OUT4 SEL1 SEL1B SEL2 SEL2B SEL3 SEL3B SEL4 SEL4B
++ ON1 ON1B ON2 ON2B ON3 ON3B ON4 ON4B DRIVE DRIVEB IB
 
 * bias mirror
 * 2u/2u fingers: one finger carries 2.5 uA at 0.2 V overdrive, long for matching
@@ -23,6 +24,25 @@ xmpark PG DRIVE VDD VDD sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36
 * pass device
 * 2000u/0.5u: 350 mV headroom at 5 mA, ss 3.0 V 105 C
 xmpass VP PG VDD VDD sg13_hv_pmos w=2000u l=0.5u ng=200 as=383p ad=380p ps=2097u pd=2076u
+
+* VP preset
+* VP is pulled to ground in phase A and then joined to the incoming output through a
+* weak switch in phase B, so it sits a little above that output when the output switch
+* closes. A VP left floating climbs towards VDD in phase B and dumps its charge into
+* the output. A VP held at ground pulls a current spike out of the output through its
+* ESR at the bottom of its sag.
+* 1u/2u: about 15 kohm, VP falls within 60 ns of the break
+xmvpdis VP DRIVEB VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1u/1u CMOS: 5 to 10 kohm, so the preset current of phase B lifts VP by under 0.2 V,
+* and VP settles within 40 ns
+xmvpn1 OUT1 SEL1 VP VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvpp1 OUT1 SEL1B VP VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvpn2 OUT2 SEL2 VP VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvpp2 OUT2 SEL2B VP VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvpn3 OUT3 SEL3 VP VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvpp3 OUT3 SEL3B VP VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvpn4 OUT4 SEL4 VP VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvpp4 OUT4 SEL4B VP VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * current limit
 * The sense device copies the pass current at 1/1000. Above 10 uA the excess is

@@ -81,6 +81,18 @@ def build(case, path):
         columns[f"v(out{channel})"] = out
     columns["v(xanalog.xcore.eao)"] = eao
 
+    # Output currents: a steady draw and a triangular kick of known charge as each switch closes
+    for index in range(4):
+        channel = index + 1
+        current = np.full_like(time, case.get("sense_ua", [0, 0, 0, 0])[index] * 1e-6)
+        charge = case.get("kick_pc", [0, 0, 0, 0])[index] * 1e-12
+        peak = charge / 100e-9
+        for slot_channel, _, close, _ in plan:
+            if slot_channel == channel:
+                offset = time - (close + case.get("kick_delay_s", 0.0))
+                current += peak * np.clip(1 - np.abs(offset - 100e-9) / 100e-9, 0, None)
+        columns[f"i(vsense{channel})"] = current
+
     names = [name for name in columns if name not in case.get("drop", [])]
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")

@@ -101,6 +101,50 @@ def test_script_prints_figures(tmp_path):
     values = [float(line.split("=")[1]) for line in lines]
     assert values == pytest.approx([5.0, 6.25, 7.5, 10.0], rel=0.01)
     assert "regulated_channels = 4" in result.stdout
+    assert "kick_charge_pc = " in result.stdout
+    assert "eao_excursion_v" not in result.stdout
+
+
+KICK_TAIL_US = 0.0625
+CONDUCT_US = 1.75
+
+
+def test_kick_charge(tmp_path):
+    print("kick charge counted only where the output opened above target")
+    case = load_case("frame_kick.json")
+    result = measured(case, tmp_path)
+    assert result["kick_charge_pc"] == pytest.approx([10.0, 20.0, 40.0, 0.0], rel=0.01, abs=0.01)
+    slots = result["kick_slots"]
+    assert slots[3] == 0
+    assert slots[0] == slots[1] == slots[2] == result["frames"]
+
+
+def test_kick_charge_in_reverse(tmp_path):
+    print("reversed kicks give reversed figures")
+    case = load_case("frame_kick.json")
+    case["offset_pct"] = [1.0, 1.0, 1.0, 1.0]
+    forward = measured(case, tmp_path)["kick_charge_pc"]
+    case["kick_pc"] = list(reversed(case["kick_pc"]))
+    backward = measured(case, tmp_path)["kick_charge_pc"]
+    assert forward == pytest.approx([10.0, 20.0, 40.0, 80.0], rel=0.01)
+    assert backward == pytest.approx([80.0, 40.0, 20.0, 10.0], rel=0.01)
+
+
+def test_kick_charge_window(tmp_path):
+    print("a steady draw is integrated over the closed switch and half the break")
+    case = load_case("frame_kick.json")
+    case["sense_ua"] = [-3.0, -3.0, -3.0, -3.0]
+    draw = 3.0 * (CONDUCT_US + KICK_TAIL_US)
+    result = measured(case, tmp_path)
+    assert result["kick_charge_pc"][:3] == pytest.approx([10.0 - draw, 20.0 - draw, 40.0 - draw], rel=0.01)
+
+
+def test_kick_after_switch_opens(tmp_path):
+    print("a kick that lands after the switch has opened is not counted")
+    case = load_case("frame_kick.json")
+    case["kick_delay_s"] = 1.9e-6
+    result = measured(case, tmp_path)
+    assert max(result["kick_charge_pc"]) < 0.5
 
 
 def test_missing_file_fails(tmp_path):
@@ -110,10 +154,11 @@ def test_missing_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change", [
-    {"append_lines": ["1.0e-4 garbage 0 0 0 0 0 0 0 0 0 0"]},
+    {"append_lines": ["1.0e-4 garbage" + " 0" * 13]},
     {"append_lines": ["1.0e-4 1.0"]},
     {"drop": ["v(out3)"]},
     {"drop": ["v(ready)"]},
+    {"drop": ["i(vsense3)"]},
     {"frames": 2},
 ])
 def test_bad_input_fails(tmp_path, change):

@@ -38,7 +38,7 @@ rdriveb SDRB DRIVEB 1k
 rlow OFF 0 1k
 rhigh OFFB VDD 1k
 
-xerramp VDDA 0 R1 R2 R3 R4 F1 F2 F3 F4 SEL1 SEL1B OFF OFFB OFF OFFB OFF OFFB
+xerramp VDDA 0 R1 R2 R3 R4 F1 F2 F3 F4 R1 R2 R3 R4 0 0 0 0 SEL1 SEL1B OFF OFFB OFF OFFB OFF OFFB
 + SEL1 SEL1B OFF OFFB OFF OFFB OFF OFFB EQ EQB EAO IBP IBN erramp
 
 * pass stage stand-in: follower cut off and PG parked outside phase C

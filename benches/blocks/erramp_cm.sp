@@ -26,7 +26,7 @@ rselb SEL1B 0 1k
 rlow OFF 0 1k
 rhigh OFFB VDD 1k
 
-xerramp VDD 0 R1 R2 R3 R4 F1 F2 F3 F4 SEL1 SEL1B OFF OFFB OFF OFFB OFF OFFB
+xerramp VDD 0 R1 R2 R3 R4 F1 F2 F3 F4 R1 R2 R3 R4 0 0 0 0 SEL1 SEL1B OFF OFFB OFF OFFB OFF OFFB
 + SEL1 SEL1B OFF OFFB OFF OFFB OFF OFFB OFF OFFB EAO IBP IBN erramp
 
 * follower gate of the pass stage, taken as 0.2 pF

@@ -39,7 +39,7 @@ rsel4bl SEL4B 0 {ch==4 ? 1k : 1e12}
 req EQ 0 1k
 reqb EQB VDD 1k
 
-xerramp VDDA 0 R1 R2 R3 R4 F1 F2 F3 F4 SEL1 SEL1B SEL2 SEL2B SEL3 SEL3B SEL4 SEL4B
+xerramp VDDA 0 R1 R2 R3 R4 F1 F2 F3 F4 R1 R2 R3 R4 0 0 0 0 SEL1 SEL1B SEL2 SEL2B SEL3 SEL3B SEL4 SEL4B
 + SEL1 SEL1B SEL2 SEL2B SEL3 SEL3B SEL4 SEL4B EQ EQB EAO IBP IBN erramp
 
 * feedback of the channel under test, idle taps elsewhere

@@ -18,8 +18,14 @@ vmode mode_src 0 {slot_mode*vddd}
 rmode mode_src slot_1us 1k
 
 * macro, with the sequencer RTL behind stdcell drivers
-xanalog vdd vddd 0 vref out1 out2 out3 out4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_analog
+xanalog vdd vddd 0 vref pin1 pin2 pin3 pin4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_analog
 xsequencer vddd 0 clk rst_n slot_1us bias_ok sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive ready sequencer_cosim
+
+* output current sense
+vsense1 pin1 out1 0
+vsense2 pin2 out2 0
+vsense3 pin3 out3 0
+vsense4 pin4 out4 0
 
 * hold capacitors off chip
 chold1 out1 esr1 1u

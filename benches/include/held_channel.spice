@@ -23,11 +23,13 @@ requ equ_src equ 1k
 rdrive drive_src drive 1k
 
 * load on the served channel only
+* The load fades out below 0.2 V, so the operating point search cannot drive an output
+* far below ground while the supplies are stepped.
 vloadon1 loadon1 0 1
 vloadon2 loadon2 0 0
 vloadon3 loadon3 0 0
 vloadon4 loadon4 0 0
-bload1 out1 0 i = {iload} * v(loadon1)
-bload2 out2 0 i = {iload} * v(loadon2)
-bload3 out3 0 i = {iload} * v(loadon3)
-bload4 out4 0 i = {iload} * v(loadon4)
+bload1 out1 0 i = {iload} * v(loadon1) * 0.5 * (1 + tanh((v(out1) - 0.2) / 0.02))
+bload2 out2 0 i = {iload} * v(loadon2) * 0.5 * (1 + tanh((v(out2) - 0.2) / 0.02))
+bload3 out3 0 i = {iload} * v(loadon3) * 0.5 * (1 + tanh((v(out3) - 0.2) / 0.02))
+bload4 out4 0 i = {iload} * v(loadon4) * 0.5 * (1 + tanh((v(out4) - 0.2) / 0.02))

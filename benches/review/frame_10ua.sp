@@ -1,0 +1,15 @@
+modrail frame, 2 us slots, 10 uA loads
+.include benches/cosim/sequencer_cosim.spice
+.include spice/modrail.spice
+.param slot_mode=0 iload=10u
+.param iload1={iload} iload2={iload} iload3={iload} iload4={iload}
+.include benches/include/frame_circuit.spice
+.option method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out1) v(out2) v(out3) v(out4) v(on1) v(on2) v(on3) v(on4) v(ready) v(xanalog.xcore.eao) i(vsense1) i(vsense2) i(vsense3) i(vsense4)
+tran 20n 84u uic
+wrdata frame.txt v(out1) v(out2) v(out3) v(out4) v(on1) v(on2) v(on3) v(on4) v(ready) v(xanalog.xcore.eao) i(vsense1) i(vsense2) i(vsense3) i(vsense4)
+.endc
+.end
