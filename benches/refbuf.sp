@@ -20,34 +20,31 @@ xbuf vdd 0 vref fb top ib_ref refbuf
 xtaps top t120 t075 t060 t050 0 taps
 vinj fb t120 dc 0 ac 0
 
-* error amplifier as the tap load, in phase B of the channel under test
-* Phase B ties both amplifier inputs to one tap, which is the largest load that a tap
-* sees. Channel 4 loads TOP itself, channel 1 the 0.5 V tap.
-xerramp vdd 0 t050 t060 t075 top f1 f2 f3 f4
-+ sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b
-+ off offb off offb off offb off offb on onb eao ib_eap ib_ean erramp
-vsel1 sel1_src 0 0
-vselb1 sel1b_src 0 {vdd}
-vsel2 sel2_src 0 0
-vselb2 sel2b_src 0 {vdd}
-vsel3 sel3_src 0 0
-vselb3 sel3b_src 0 {vdd}
-vsel4 sel4_src 0 0
-vselb4 sel4b_src 0 {vdd}
-veq on_src 0 {vdd}
-veqb onb_src 0 0
+* error amplifier as the tap load, in phase C of the channel under test
+* The reference tap switch closes only in phase C, when it joins the tap to INR, which
+* the precharge divider has brought near the tap level in phase B. Channel 4 loads TOP
+* itself, channel 1 the 0.5 V tap.
+xerramp vdd 0 t050 t060 t075 top f1 f2 f3 f4 pre1 pre2 pre3 pre4 pregnd1 pregnd2 pregnd3 pregnd4
++ on1 on2 on3 on4
++ on1 on1b on2 on2b on3 on3b on4 on4b off offb eao ib_eap ib_ean erramp
+von1 on1_src 0 0
+vonb1 on1b_src 0 {vdd}
+von2 on2_src 0 0
+vonb2 on2b_src 0 {vdd}
+von3 on3_src 0 0
+vonb3 on3b_src 0 {vdd}
+von4 on4_src 0 0
+vonb4 on4b_src 0 {vdd}
 voff off_src 0 0
 voffb offb_src 0 {vdd}
-rsel1 sel1_src sel1 1k
-rsel1b sel1b_src sel1b 1k
-rsel2 sel2_src sel2 1k
-rsel2b sel2b_src sel2b 1k
-rsel3 sel3_src sel3 1k
-rsel3b sel3b_src sel3b 1k
-rsel4 sel4_src sel4 1k
-rsel4b sel4b_src sel4b 1k
-req on_src on 1k
-reqb onb_src onb 1k
+ron1 on1_src on1 1k
+ron1b on1b_src on1b 1k
+ron2 on2_src on2 1k
+ron2b on2b_src on2b 1k
+ron3 on3_src on3 1k
+ron3b on3b_src on3b 1k
+ron4 on4_src on4 1k
+ron4b on4b_src on4b 1k
 roff off_src off 1k
 roffb offb_src offb 1k
 
@@ -56,10 +53,10 @@ vout1 out1 0 1.0
 vout2 out2 0 1.2
 vout3 out3 0 1.5
 vout4 out4 0 2.5
-xdiv1 out1 f1 0 divider
-xdiv2 out2 f2 0 divider
-xdiv3 out3 f3 0 divider
-xdiv4 out4 f4 0 divider
+xdiv1 out1 f1 pre1 pregnd1 0 divider
+xdiv2 out2 f2 pre2 pregnd2 0 divider
+xdiv3 out3 f3 pre3 pregnd3 0 divider
+xdiv4 out4 f4 pre4 pregnd4 0 divider
 
 * follower gate of the pass stage on EAO
 xfollow fd eao pg pg sg13_hv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
@@ -72,11 +69,11 @@ set vhigh = "$&supply"
 foreach channel 4 1
   * select the channel under test
   foreach other 1 2 3 4
-    alter vsel$other dc = 0
-    alter vselb$other dc = $vhigh
+    alter von$other dc = 0
+    alter vonb$other dc = $vhigh
   end
-  alter vsel$channel dc = $vhigh
-  alter vselb$channel dc = 0
+  alter von$channel dc = $vhigh
+  alter vonb$channel dc = 0
   op
   let vtop = v(top)
   let vt120 = v(t120)
