@@ -3,20 +3,21 @@
 set -u
 bench=$1
 record=doc/review-runs/$bench.txt
-folder=build/signoff/modrail-review.sim.$bench/spec/$bench/typ
+out=${REVIEW_OUT:-/tmp/modrail-review}/$bench
+folder=$out/spec/$bench/typ
 mkdir -p doc/review-runs
 
 echo "review_run: $bench at typ, recording in $record"
 log=$(mktemp)
 start=$(date +%s)
-signoff sim benches/review/review.toml "$bench" --corner typ > "$log" 2>&1
+signoff sim benches/review/review.toml "$bench" --corner typ --samples 0 --out "$out" -j 1 > "$log" 2>&1
 status=$?
 elapsed=$(( $(date +%s) - start ))
 
 # Write the record, failures too
 {
     echo "$bench, typ corner, extracted erramp, commit $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- spice benches scripts || echo ' with local changes')"
-    echo "command: signoff sim benches/review/review.toml $bench --corner typ"
+    echo "command: signoff sim benches/review/review.toml $bench --corner typ --samples 0 -j 1"
     echo "exit status: $status, wall time: $elapsed s"
     echo
     cat "$log"
