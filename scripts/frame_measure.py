@@ -50,7 +50,7 @@ def frames_of(slots):
     return frames
 
 
-def measure(table, targets=TARGETS):
+def measure(table, targets=TARGETS, after=None):
     time = table["time"]
     ready_level = logic_level(table["ready"])
     if ready_level is None:
@@ -59,10 +59,15 @@ def measure(table, targets=TARGETS):
     if not len(ready):
         raise WaveformError("READY never rises")
 
-    slots = slots_after(table, ready[0] - 1e-9)
+    # Skip the slots before a later instant, such as the end of a reset pulse
+    start = ready[0] - 1e-9
+    if after is not None:
+        start = max(start, after)
+    slots = slots_after(table, start)
     frames = frames_of(slots)
     if len(frames) < DRIFT_FRAMES:
-        raise WaveformError(f"{len(frames)} whole frames after READY, at least {DRIFT_FRAMES} needed")
+        where = "READY" if after is None else f"{1e6 * start:.3f} us"
+        raise WaveformError(f"{len(frames)} whole frames after {where}, at least {DRIFT_FRAMES} needed")
 
     # Find where each slot opened: the break starts as the previous switch opens
     previous_open = {}
@@ -163,18 +168,21 @@ def main(argv=None):
     parser.add_argument("--figures", default="regulated_channels,dc_error_pct,ripple_mv,settling_mv,"
                         "drift_mv_per_frame,kick_charge_pc,kick_slots",
                         help="comma-separated figures to print")
+    parser.add_argument("--after-us", type=float, help="measure only the slots that close after this time")
     args = parser.parse_args(argv)
     path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "frame.txt")
     required = ["time", "ready"] + [f"out{k}" for k in range(1, CHANNELS + 1)] + [f"on{k}" for k in range(1, CHANNELS + 1)]
 
     print(f"frame_measure: reading {path}", file=sys.stderr)
     try:
-        results = measure(load_table(path, required))
+        after = None if args.after_us is None else 1e-6 * args.after_us
+        results = measure(load_table(path, required), after=after)
     except WaveformError as error:
         print(f"frame_measure: error: {error}", file=sys.stderr)
         return 2
 
-    print(f"frame_measure: {results['frames']} whole frames after READY", file=sys.stderr)
+    since = "READY" if args.after_us is None else f"{args.after_us} us"
+    print(f"frame_measure: {results['frames']} whole frames after {since}", file=sys.stderr)
     for name in args.figures.split(","):
         if name not in results:
             print(f"frame_measure: error: no figure {name}", file=sys.stderr)
