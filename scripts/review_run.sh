@@ -8,6 +8,7 @@ folder=$out/spec/$bench/typ
 mkdir -p doc/review-runs
 
 echo "review_run: $bench at typ, recording in $record"
+commit="$(git rev-parse --short HEAD)$(git diff --quiet HEAD -- spice benches scripts || echo ' with local changes')"
 log=$(mktemp)
 start=$(date +%s)
 signoff sim benches/review/review.toml "$bench" --corner typ --samples 0 --out "$out" -j 1 > "$log" 2>&1
@@ -16,18 +17,28 @@ elapsed=$(( $(date +%s) - start ))
 
 # Write the record, failures too
 {
-    echo "$bench, typ corner, extracted erramp, commit $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- spice benches scripts || echo ' with local changes')"
+    echo "$bench, typ corner, extracted erramp, commit $commit"
     echo "command: signoff sim benches/review/review.toml $bench --corner typ --samples 0 -j 1"
     echo "exit status: $status, wall time: $elapsed s"
     echo
     cat "$log"
-    if [ -f "$folder/post.log" ]; then
+    # Copy the figures that the deck prints itself
+    if [ -f "$folder/run.log" ]; then
         echo
-        echo "measurements:"
-        grep -v '^frame_measure: reading' "$folder/post.log"
+        echo "deck figures:"
+        grep -E '^[a-z][a-z0-9_]* += ' "$folder/run.log" || echo "none"
     else
         echo
-        echo "measurements: none, $folder/post.log is missing"
+        echo "deck figures: none, $folder/run.log is missing"
+    fi
+    if grep -A3 "^name = \"$bench\"" benches/review/review.toml | grep -q '^post'; then
+        echo
+        if [ -f "$folder/post.log" ]; then
+            echo "measurements:"
+            grep -v '_measure: reading' "$folder/post.log"
+        else
+            echo "measurements: none, $folder/post.log is missing"
+        fi
     fi
 } > "$record"
 rm -f "$log"
