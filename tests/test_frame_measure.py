@@ -177,3 +177,29 @@ def test_ready_never_rises(tmp_path):
     result = run_script(case, tmp_path)
     assert result.returncode != 0
     assert "READY" in result.stderr
+
+
+@pytest.mark.parametrize("skipped", [1, 2])
+def test_after_skips_frames(tmp_path, skipped):
+    print(f"measuring after {skipped} frames leaves {skipped} fewer")
+    case = load_case("frame_after.json")
+    path = tmp_path / "frame.txt"
+    build(case, path)
+    table = load_table(path, REQUIRED)
+    whole = frame_measure.measure(table)
+    after = 1e-6 * (case["ready_us"] + (4 * skipped - 0.5) * case["slot_us"])
+    later = frame_measure.measure(table, after=after)
+    assert later["frames"] == whole["frames"] - skipped
+    assert later["ripple_mv"] == pytest.approx(whole["ripple_mv"], rel=0.01)
+    assert later["regulated_channels"] == 4
+
+
+def test_after_too_late_fails(tmp_path):
+    print("too few frames after the given time")
+    case = load_case("frame_after.json")
+    path = tmp_path / "frame.txt"
+    build(case, path)
+    result = subprocess.run([sys.executable, SCRIPT, str(path), "--after-us", str(case["ready_us"] + 4.5 * 4 * case["slot_us"])],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "whole frames after" in result.stderr
