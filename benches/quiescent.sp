@@ -47,10 +47,13 @@ xdiv4 div4 fb4 pre4 pregnd4 0 divider
 xsequencer vddd_sequencer 0 clk rst_n slot_1us bias_ok sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive ready sequencer_cosim
 
 * sequencer logic on its stdcell transistors
-* benches/include/sequencer_logic.spice runs the sequencer's own transistors beside the
-* co-simulated one, from a source called vsupplylogic on VDDD. Include it here and add
-* its current in the control section below, at the two lines marked "sequencer logic".
-* .include benches/include/sequencer_logic.spice
+* It runs beside the co-simulated sequencer from its own ideal VDDD source, because the
+* stdcells stopped the run with a supply source resistance. Its outputs load only
+* replicas of the level shifter inputs, and its current is added to the VDDD figure.
+* Its supply ramps with the others, because a step at the first timepoint of a run
+* without an operating point stopped it there.
+vsupplylogic logic_vddd 0 pwl(0 0 2u {vddd})
+.include benches/include/sequencer_logic.spice
 
 * hold capacitors, precharged to target while the supplies come up
 chold1 out1 esr1 1u
@@ -73,7 +76,7 @@ sprecharge4 target4 out4 precharge 0 precharge_switch
 .model precharge_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
 
 .control
-save v(ready) v(on1) i(vsupply) i(vsupplyd)
+save v(ready) v(on1) i(vsupply) i(vsupplyd) i(vsupplylogic)
 + i(vdd_bias) i(vdd_refbuf) i(vdd_erramp) i(vdd_pass) i(vdd_shift)
 + i(vddd_bias) i(vddd_shift) i(vddd_sequencer)
 + i(vdivider1) i(vdivider2) i(vdivider3) i(vdivider4)
@@ -91,8 +94,9 @@ meas tran ivdd avg i(vsupply) from=frame_start to=frame_stop
 meas tran ivddd avg i(vsupplyd) from=frame_start to=frame_stop
 let iq_vdd_raw_ua = -1e6 * ivdd
 let iq_vddd_ua = -1e6 * ivddd
-* sequencer logic: meas tran ilogic avg i(vsupplylogic) from=frame_start to=frame_stop
-* sequencer logic: let iq_vddd_ua = iq_vddd_ua - 1e6 * ilogic
+meas tran ilogic avg i(vsupplylogic) from=frame_start to=frame_stop
+let i_vddd_logic_ua = -1e6 * ilogic
+let iq_vddd_ua = iq_vddd_ua + i_vddd_logic_ua
 
 * charge stored in the hold capacitors over the window
 let cap1 = v(out1) - v(esr1)
@@ -168,5 +172,6 @@ echo "i_shift_ua = $&i_shift_ua"
 echo "i_vddd_bias_ua = $&i_vddd_bias_ua"
 echo "i_vddd_shift_ua = $&i_vddd_shift_ua"
 echo "i_vddd_sequencer_ua = $&i_vddd_sequencer_ua"
+echo "i_vddd_logic_ua = $&i_vddd_logic_ua"
 .endc
 .end

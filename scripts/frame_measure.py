@@ -21,16 +21,54 @@ DC_FRAMES = 2
 DRIFT_FRAMES = 4
 
 
+def gate_names(channel):
+    """Level-shifted gates of the output switch: NMOS gate and PMOS gate."""
+    return f"xanalog.xcore.on{channel}_h", f"xanalog.xcore.on{channel}_hb"
+
+
+def conduct_edges(table, channel):
+    """Times at which the channel's output switch starts and stops conducting.
+
+    Read at the level-shifted gates where the table has them: the switch conducts
+    while its NMOS gate is above mid-level or its PMOS gate below it. Otherwise the
+    logic-side ON signal is used.
+    """
+    time = table["time"]
+    names = gate_names(channel)
+    if names[0] in table and names[1] in table:
+        levels = [logic_level(table[name]) for name in names]
+        if None in levels:
+            raise WaveformError(f"a gate of the channel {channel} switch never switches")
+        nmos = table[names[0]] > levels[0]
+        pmos = table[names[1]] < levels[1]
+        closed = nmos | pmos
+        change = np.nonzero(closed[:-1] != closed[1:])[0]
+        closes, opens = [], []
+        for index in change:
+            # interpolate the crossing of each gate that switched within the step
+            instants = []
+            for name, level, state in ((names[0], levels[0], nmos), (names[1], levels[1], pmos)):
+                if state[index] != state[index + 1]:
+                    v0, v1 = table[name][index], table[name][index + 1]
+                    t0, t1 = time[index], time[index + 1]
+                    instants.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+            if closed[index + 1]:
+                closes.append(min(instants))
+            else:
+                opens.append(max(instants))
+        return np.array(closes), np.array(opens)
+    signal = table[f"on{channel}"]
+    level = logic_level(signal)
+    if level is None:
+        raise WaveformError(f"on{channel} never switches")
+    return crossings(time, signal, level, rising=True), crossings(time, signal, level, rising=False)
+
+
 def slots_after(table, start):
     """Every conduct phase after start as (close, open, channel), in time order."""
     slots = []
     for channel in range(1, CHANNELS + 1):
-        signal = table[f"on{channel}"]
-        level = logic_level(signal)
-        if level is None:
-            raise WaveformError(f"on{channel} never switches")
-        closes = crossings(table["time"], signal, level, rising=True)
-        opens = crossings(table["time"], signal, level, rising=False)
+        closes, opens = conduct_edges(table, channel)
         for close in closes[closes > start]:
             later = opens[opens > close]
             if len(later):
@@ -107,14 +145,19 @@ def measure(table, targets=TARGETS):
         results["ripple_mv"].append(1e3 * float(np.max(values) - np.min(values)))
         within = np.all(np.abs(values - target) <= BAND_PCT / 100.0 * target)
 
-        # Settling against the end-of-slot value
+        # Settling: worst deviation from the end-of-slot value, from 1.5 us after the
+        # slot opens until the switch opens again
         last_own = [slot for slot in own if slot[0] >= dc_start]
         errors = []
         for slot in last_own:
             opened = previous_open[slot]
+            if opened + SETTLE_AFTER_S >= slot[1]:
+                continue
             end = at(time, out, slot[1])
-            errors.append(abs(at(time, out, opened + SETTLE_AFTER_S) - end))
-        results["settling_mv"].append(1e3 * max(errors))
+            _, settled = window(time, out, opened + SETTLE_AFTER_S, slot[1])
+            errors.append(float(np.max(np.abs(settled - end))))
+        if errors:
+            results["settling_mv"].append(1e3 * max(errors))
 
         # Drift of the end-of-slot value over the last frames
         ends = [at(time, out, slot[1]) for slot in own[-DRIFT_FRAMES:]]
@@ -152,6 +195,8 @@ def measure(table, targets=TARGETS):
         if in_order[channel - 1] and within and abs(drift) < DRIFT_LIMIT_V:
             regulated += 1
 
+    if 0 < len(results["settling_mv"]) < CHANNELS:
+        raise WaveformError("settling could be measured on some channels only")
     results["regulated_channels"] = regulated
     results["frames"] = len(frames)
     return results
@@ -166,6 +211,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "frame.txt")
     required = ["time", "ready"] + [f"out{k}" for k in range(1, CHANNELS + 1)] + [f"on{k}" for k in range(1, CHANNELS + 1)]
+    required += [name for k in range(1, CHANNELS + 1) for name in gate_names(k)]
 
     print(f"frame_measure: reading {path}", file=sys.stderr)
     try:

@@ -49,6 +49,19 @@ def build(case, path):
                 on[(time >= close) & (time < reopen + extra)] = 1.2
         columns[f"v(on{channel})"] = on
 
+        # Level-shifted gates, with an optional delay and a late PMOS turn-off
+        nmos_gate = np.zeros_like(time)
+        pmos_on = np.zeros_like(time, dtype=bool)
+        late = case.get("pmos_late_s", 0.0) if channel == case.get("pmos_late_channel") else 0.0
+        delay = case.get("gate_delay_s", 0.0)
+        for slot_channel, _, close, reopen in plan:
+            if slot_channel == channel:
+                extra = overlap if channel == case.get("overlap_channel") else 0.0
+                nmos_gate[(time >= close + delay) & (time < reopen + extra + delay)] = 3.3
+                pmos_on |= (time >= close + delay) & (time < reopen + extra + late + delay)
+        columns[f"v(xanalog.xcore.on{channel}_h)"] = nmos_gate
+        columns[f"v(xanalog.xcore.on{channel}_hb)"] = np.where(pmos_on, 0.0, 3.3)
+
     eao = np.full_like(time, 1.9)
     for index in range(4):
         channel = index + 1
@@ -78,6 +91,13 @@ def build(case, path):
             eao[dip] = 1.9 - kick
         tail = time >= last
         out[tail] = value - rate * (time[tail] - last)
+
+        # Short bump late in each of the channel's slots
+        bump = case.get("bump_mv", [0, 0, 0, 0])[index] * 1e-3
+        if bump:
+            for slot_channel, opened, _, _ in own:
+                late_in_slot = (time >= opened + 1.7e-6) & (time < opened + 1.75e-6)
+                out[late_in_slot] += bump
         columns[f"v(out{channel})"] = out
     columns["v(xanalog.xcore.eao)"] = eao
 

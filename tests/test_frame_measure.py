@@ -147,6 +147,46 @@ def test_kick_after_switch_opens(tmp_path):
     assert max(result["kick_charge_pc"]) < 0.5
 
 
+@pytest.mark.parametrize("channel", [1, 3])
+def test_gate_overlap(tmp_path, channel):
+    print(f"PMOS gate of channel {channel} opens 0.4 us late while its ON signal is in time")
+    case = load_case("frame_known.json")
+    case["pmos_late_channel"] = channel
+    case["pmos_late_s"] = 0.4e-6
+    path = tmp_path / "frame.txt"
+    build(case, path)
+    logic_side = frame_measure.measure(load_table(path, REQUIRED))
+    assert logic_side["regulated_channels"] == 2
+    gates = [name for k in range(1, 5) for name in frame_measure.gate_names(k)]
+    case["drop"] = [f"v({name})" for name in gates]
+    build(case, path)
+    assert frame_measure.measure(load_table(path, REQUIRED))["regulated_channels"] == 4
+
+
+def test_gate_delay_moves_slots(tmp_path):
+    print("gates 50 ns behind ON move the end of the counted window by 50 ns")
+    case = load_case("frame_kick.json")
+    case["kick_delay_s"] = 1.77e-6
+    early = measured(case, tmp_path)["kick_charge_pc"]
+    case["gate_delay_s"] = 50e-9
+    late = measured(case, tmp_path)["kick_charge_pc"]
+    # The window ends 45 ns into the kick's rise on ON, 95 ns on the gates.
+    assert [value / total for value, total in zip(early[:3], (10.0, 20.0, 40.0))] == pytest.approx([0.11] * 3, abs=0.02)
+    assert [value / total for value, total in zip(late[:3], (10.0, 20.0, 40.0))] == pytest.approx([0.47] * 3, abs=0.03)
+    assert late[3] == 0.0
+
+
+@pytest.mark.parametrize("bumps, channel", [([0.0, 2.0, 0.0, 0.0], 1), ([0.0, 0.0, 0.0, 3.0], 3)])
+def test_settling_late_bump(tmp_path, bumps, channel):
+    print(f"a bump 1.7 us into each slot of channel {channel + 1}")
+    case = load_case("frame_known.json")
+    case["bump_mv"] = bumps
+    result = measured(case, tmp_path)
+    assert result["settling_mv"][channel] == pytest.approx(bumps[channel], abs=0.05)
+    quiet = [index for index in (0, 1, 3) if index != channel]
+    assert max(result["settling_mv"][index] for index in quiet) < 0.01
+
+
 def test_missing_file_fails(tmp_path):
     print("missing waveform file")
     result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "absent.txt")], capture_output=True, text=True)
@@ -154,11 +194,12 @@ def test_missing_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change", [
-    {"append_lines": ["1.0e-4 garbage" + " 0" * 13]},
+    {"append_lines": ["1.0e-4 garbage" + " 0" * 21]},
     {"append_lines": ["1.0e-4 1.0"]},
     {"drop": ["v(out3)"]},
     {"drop": ["v(ready)"]},
     {"drop": ["i(vsense3)"]},
+    {"drop": ["v(xanalog.xcore.on2_hb)"]},
     {"frames": 2},
 ])
 def test_bad_input_fails(tmp_path, change):

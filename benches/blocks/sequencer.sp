@@ -13,6 +13,7 @@ vmode mode_src 0 0
 rmode mode_src slot_1us 1k
 
 * sequencer on its own supply, loaded like the macro
+vsupplylogic logic_vddd 0 {vddd}
 .include benches/include/sequencer_logic.spice
 
 .control
