@@ -1,7 +1,7 @@
 modrail quiescent current, no load, clock running
 .include benches/cosim/sequencer_cosim.spice
 .include spice/modrail.spice
-.option method=gear
+.option method=trap klu
 
 * supplies ramped up in 2 us behind their source resistance
 vsupply vdd_src 0 pwl(0 0 2u {vdd})
@@ -53,6 +53,15 @@ xsequencer vddd_sequencer 0 clk rst_n slot_1us bias_ok sel1 sel2 sel3 sel4 on1 o
 * Its supply ramps with the others, because a step at the first timepoint of a run
 * without an operating point stopped it there.
 vsupplylogic logic_vddd 0 pwl(0 0 2u {vddd})
+
+* Its clock and reset come from copies of the bench's sources, because the stdcell
+* inputs on the co-simulation's clock node stopped the run at a clock edge.
+vclocklogic logic_clk_src 0 pulse(0 {vddd} 125n 2n 2n 123n 250n)
+rclocklogic logic_clk_src logic_clk 100
+vresetlogic logic_rst_src 0 pwl(0 0 2u 0 2.002u {vddd})
+rresetlogic logic_rst_src logic_rst_n 1k
+rmodelogic mode_src logic_slot_1us 1k
+rbiaslogic bias_ok logic_bias_ok 1k
 .include benches/include/sequencer_logic.spice
 
 * hold capacitors, precharged to target while the supplies come up
@@ -81,7 +90,7 @@ save v(ready) v(on1) i(vsupply) i(vsupplyd) i(vsupplylogic)
 + i(vddd_bias) i(vddd_shift) i(vddd_sequencer)
 + i(vdivider1) i(vdivider2) i(vdivider3) i(vdivider4)
 + v(out1) v(out2) v(out3) v(out4) v(esr1) v(esr2) v(esr3) v(esr4)
-tran 20n 66u uic
+tran 5n 66u uic
 
 * average over three whole frames, from the second channel 1 slot after READY
 meas tran frame_start when v(on1)=0.6 rise=2

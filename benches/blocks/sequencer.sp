@@ -4,13 +4,13 @@ Sequencer on stdcell transistors
 * supply of the level shifter loads, and the controls through their source resistance
 vddd vddd 0 {vddd}
 vclk clk_src 0 pulse(0 {vddd} 125n 2n 2n 123n 250n)
-rclk clk_src clk 100
+rclk clk_src logic_clk 100
 vrst rst_src 0 pwl(0 0 0.3u 0 0.302u {vddd})
-rrst rst_src rst_n 1k
+rrst rst_src logic_rst_n 1k
 vbias bias_src 0 pwl(0 0 0.5u 0 0.502u {vddd})
-rbias bias_src bias_ok 1k
+rbias bias_src logic_bias_ok 1k
 vmode mode_src 0 0
-rmode mode_src slot_1us 1k
+rmode mode_src logic_slot_1us 1k
 
 * sequencer on its own supply, loaded like the macro
 vsupplylogic logic_vddd 0 {vddd}

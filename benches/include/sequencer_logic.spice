@@ -3,8 +3,8 @@
 * The bench supplies logic_vddd through a source called vsupplylogic, so that the
 * logic's own current can be read apart.
 
-* stdcell netlist, driven from the bench's control nodes
-xsequencerlogic logic_vddd 0 clk rst_n slot_1us bias_ok
+* stdcell netlist, driven from the bench's logic_ control nodes
+xsequencerlogic logic_vddd 0 logic_clk logic_rst_n logic_slot_1us logic_bias_ok
 + logic_sel1 logic_sel2 logic_sel3 logic_sel4 logic_on1 logic_on2 logic_on3 logic_on4
 + logic_eq logic_drive logic_ready slot_sequencer
 

@@ -12,6 +12,6 @@ Two effects opened every slot with the pass device on. The preset level VX of th
 
 The replica now matches the follower's current density and sets the pass device near 12 uA (400u and 5u replica devices at 2.5 uA). The sequencer raises DRIVE at the start of phase B instead of phase C, so the kick happens while every output switch is open and the preset holds EAO. The climb fell to 0.17, 0.19 and 0.39 mV a frame, and the frame bench moved by less than 2 mV.
 
-## Still open
+## Still open then
 
-OUT4 still climbs faster than the 0.2 mV a frame that regulated_channels allows, so the light_load row stays pending.
+OUT4 still climbed faster than the 0.2 mV a frame that regulated_channels allows. The rest of the kick came from the equaliser and from VP, and slot-opening-kick.md records how it was removed.
