@@ -1,7 +1,7 @@
 modrail quiescent current, no load, clock running
 .include benches/cosim/sequencer_cosim.spice
 .include spice/modrail.spice
-.option method=trap klu
+.option method=gear
 
 * supplies ramped up in 2 us behind their source resistance
 vsupply vdd_src 0 pwl(0 0 2u {vdd})
@@ -46,23 +46,10 @@ xdiv4 div4 fb4 pre4 pregnd4 0 divider
 * sequencer RTL behind stdcell drivers
 xsequencer vddd_sequencer 0 clk rst_n slot_1us bias_ok sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive ready sequencer_cosim
 
-* sequencer logic on its stdcell transistors
-* It runs beside the co-simulated sequencer from its own ideal VDDD source, because the
-* stdcells stopped the run with a supply source resistance. Its outputs load only
-* replicas of the level shifter inputs, and its current is added to the VDDD figure.
-* Its supply ramps with the others, because a step at the first timepoint of a run
-* without an operating point stopped it there.
-vsupplylogic logic_vddd 0 pwl(0 0 2u {vddd})
-
-* Its clock and reset come from copies of the bench's sources, because the stdcell
-* inputs on the co-simulation's clock node stopped the run at a clock edge.
-vclocklogic logic_clk_src 0 pulse(0 {vddd} 125n 2n 2n 123n 250n)
-rclocklogic logic_clk_src logic_clk 100
-vresetlogic logic_rst_src 0 pwl(0 0 2u 0 2.002u {vddd})
-rresetlogic logic_rst_src logic_rst_n 1k
-rmodelogic mode_src logic_slot_1us 1k
-rbiaslogic bias_ok logic_bias_ok 1k
-.include benches/include/sequencer_logic.spice
+* sequencer logic
+* Only the stdcell drivers of the co-simulated sequencer draw from VDDD. The stdcell
+* transistors of its logic stopped this run with a time step too small in three set-ups,
+* so the VDDD current of the logic comes from the sequencer block bench instead.
 
 * hold capacitors, precharged to target while the supplies come up
 chold1 out1 esr1 1u
@@ -85,12 +72,12 @@ sprecharge4 target4 out4 precharge 0 precharge_switch
 .model precharge_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
 
 .control
-save v(ready) v(on1) i(vsupply) i(vsupplyd) i(vsupplylogic)
+save v(ready) v(on1) i(vsupply) i(vsupplyd)
 + i(vdd_bias) i(vdd_refbuf) i(vdd_erramp) i(vdd_pass) i(vdd_shift)
 + i(vddd_bias) i(vddd_shift) i(vddd_sequencer)
 + i(vdivider1) i(vdivider2) i(vdivider3) i(vdivider4)
 + v(out1) v(out2) v(out3) v(out4) v(esr1) v(esr2) v(esr3) v(esr4)
-tran 5n 66u uic
+tran 20n 66u uic
 
 * average over three whole frames, from the second channel 1 slot after READY
 meas tran frame_start when v(on1)=0.6 rise=2
@@ -103,9 +90,6 @@ meas tran ivdd avg i(vsupply) from=frame_start to=frame_stop
 meas tran ivddd avg i(vsupplyd) from=frame_start to=frame_stop
 let iq_vdd_raw_ua = -1e6 * ivdd
 let iq_vddd_ua = -1e6 * ivddd
-meas tran ilogic avg i(vsupplylogic) from=frame_start to=frame_stop
-let i_vddd_logic_ua = -1e6 * ilogic
-let iq_vddd_ua = iq_vddd_ua + i_vddd_logic_ua
 
 * charge stored in the hold capacitors over the window
 let cap1 = v(out1) - v(esr1)
@@ -181,6 +165,5 @@ echo "i_shift_ua = $&i_shift_ua"
 echo "i_vddd_bias_ua = $&i_vddd_bias_ua"
 echo "i_vddd_shift_ua = $&i_vddd_shift_ua"
 echo "i_vddd_sequencer_ua = $&i_vddd_sequencer_ua"
-echo "i_vddd_logic_ua = $&i_vddd_logic_ua"
 .endc
 .end

@@ -11,3 +11,15 @@ Short runs of variants of each deck (3 to 14 us each) showed that gear integrati
 ## Fix
 
 The startup and quiescent benches now co-simulate the sequencer RTL behind stdcell drivers, like the frame benches, with the supplies behind their source resistance again. The start-up bench uses trapezoidal integration, because gear integration stopped it at 5.6 us during the supply ramp. The quiescent figure for VDDD therefore holds the stdcell drivers but not the sequencer's own logic, and the pending list says so. The sequencer block bench (benches/blocks/sequencer.sp) keeps the transistor netlist for a short run.
+
+## Three attempts to add the logic's own current to the quiescent bench
+
+The quiescent row must hold the VDDD current of the sequencer's own logic. benches/include/sequencer_logic.spice runs the stdcell netlist beside the co-simulated sequencer from its own ideal VDDD source, with its outputs loaded by replicas of the level shifter inputs. Each attempt below was one `signoff sim signoff/modrail.toml quiescent --corner typ --samples 0` run.
+
+| Attempt | Set-up | Result |
+|---|---|---|
+| 1 | gear, 20 ns step, logic supply a DC source, logic on the bench's CLK and RST_N | time step too small at 2.63 us, node unrecorded |
+| 2 | gear with KLU, 5 ns step, logic supply ramped with the others, own copies of CLK and RST_N | time step too small at 17.75 us, node logic_clk |
+| 3 | as 2, trapezoidal integration | time step too small at 10.25 us, node slot_1us |
+
+The quiescent bench therefore keeps the co-simulated sequencer alone, and the logic's VDDD current comes from the sequencer block bench (benches/blocks/sequencer.sp), which runs the same stdcell netlist without the analog macro. The sum is quoted beside the quiescent figure, and the pending list keeps the row that asks for one run.
