@@ -49,7 +49,7 @@ xsequencer vddd_sequencer 0 clk rst_n slot_1us bias_ok sel1 sel2 sel3 sel4 on1 o
 * sequencer logic
 * Only the stdcell drivers of the co-simulated sequencer draw from VDDD. The stdcell
 * transistors of its logic stopped this run with a time step too small in three set-ups,
-* so the VDDD current of the logic comes from the sequencer block bench instead.
+* so the VDDD current of the logic is left out of this figure.
 
 * hold capacitors, precharged to target while the supplies come up
 chold1 out1 esr1 1u
