@@ -22,4 +22,4 @@ The quiescent row must hold the VDDD current of the sequencer's own logic. bench
 | 2 | gear with KLU, 5 ns step, logic supply ramped with the others, own copies of CLK and RST_N | time step too small at 17.75 us, node logic_clk |
 | 3 | as 2, trapezoidal integration | time step too small at 10.25 us, node slot_1us |
 
-The quiescent bench therefore keeps the co-simulated sequencer alone. The sequencer block bench (benches/blocks/sequencer.sp), which runs the same stdcell netlist without the analog macro, then also stopped with a time step too small at 7.88 us at typ, at node logic_clk (`signoff sim benches/blocks/blocks.toml sequencer --corner typ --samples 0`, RTL with the asynchronous reset). The VDDD current of the logic is therefore not measured, and the pending list keeps it open. With the logic left out, the quiescent bench gave 160.2 uA at typ on the extracted error amplifier (commit 39c5b9e), 90 uA below the limit.
+The quiescent bench therefore keeps the co-simulated sequencer alone. The sequencer block bench (benches/blocks/sequencer.sp), which runs the same stdcell netlist without the analog macro, then also stopped with a time step too small at 7.88 us at typ, at node logic_clk (`signoff sim benches/blocks/blocks.toml sequencer --corner typ --samples 0`, RTL with the asynchronous reset). The VDDD current of the logic is therefore not measured, and the pending list keeps it open. With the logic left out, the quiescent bench gave 160.2 uA at typ on the extracted error amplifier (commit 0fa4758), 90 uA below the limit.
