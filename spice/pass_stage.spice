@@ -33,16 +33,22 @@ xmpass VP PG VDD VDD sg13_hv_pmos w=2000u l=0.5u ng=200 as=383p ad=380p ps=2097u
 * ESR at the bottom of its sag.
 * 1u/2u: about 15 kohm, VP falls within 60 ns of the break
 xmvpdis VP DRIVEB VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 1u/1u CMOS: 5 to 10 kohm, so the preset current of phase B lifts VP by under 0.2 V,
-* and VP settles within 40 ns
-xmvpn1 OUT1 SEL1 VP VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvpp1 OUT1 SEL1B VP VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvpn2 OUT2 SEL2 VP VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvpp2 OUT2 SEL2B VP VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvpn3 OUT3 SEL3 VP VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvpp3 OUT3 SEL3B VP VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvpn4 OUT4 SEL4 VP VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvpp4 OUT4 SEL4B VP VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1u/1u CMOS: 5 to 10 kohm. The preset current of phase B still leaves VP 0.26 V above
+* the output at typ and up to 0.4 V at 3.0 V, which puts under 1 pC into the output.
+* The selected output reaches VP only while DRIVE is high. In the hold and in reset SEL1
+* stays high with DRIVE low, and the discharge device would otherwise sink about 80 uA
+* from OUT1.
+xmvpn1 OUT1 SEL1 VPS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvpp1 OUT1 SEL1B VPS VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvpn2 OUT2 SEL2 VPS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvpp2 OUT2 SEL2B VPS VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvpn3 OUT3 SEL3 VPS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvpp3 OUT3 SEL3B VPS VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvpn4 OUT4 SEL4 VPS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvpp4 OUT4 SEL4B VPS VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 4u/1u CMOS: about a quarter of the resistance of the selected preset switch
+xmvpgn VPS DRIVE VP VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmvpgp VPS DRIVEB VP VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * current limit
 * The sense device copies the pass current at 1/1000. Above 10 uA the excess is
