@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 RTL := rtl/slot_sequencer.sv
 
-.PHONY: all rtl cosim gds picture rtl_check test clean signoff crossings review review-frame-10ua review-frame-out2-5ma
+.PHONY: all rtl cosim gds picture rtl_check test clean signoff crossings crossing-frame review review-frame-10ua review-frame-out2-5ma
 
 all: rtl cosim gds
 
@@ -81,5 +81,11 @@ clean:
 	rm -rf build
 
 # Block benches at the crossings of the specification's ranges, outside CI
+# JOBS=2 or 3 runs that many benches at once, each on one thread.
+JOBS ?= 1
 crossings: all
-	bash scripts/crossings.sh
+	JOBS=$(JOBS) bash scripts/crossings.sh
+
+# Frame bench with the pass device headroom at ss, 3.0 V and 105 C, outside CI
+crossing-frame: all
+	signoff sim benches/crossings/crossings.toml frame_headroom --corner ss_3v0_hot --schematic --samples 0 -j 1 --out build/crossing-frame

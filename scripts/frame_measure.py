@@ -19,6 +19,8 @@ KICK_WINDOW_S = 200e-9
 SWITCH_TAIL_S = 62.5e-9
 DC_FRAMES = 2
 DRIFT_FRAMES = 4
+HEADROOM_CHANNEL = 4
+PASS_NAMES = ("pass_vsd", "pass_vdsat", "pass_ids")
 
 
 def slots_after(table, start):
@@ -48,6 +50,23 @@ def frames_of(slots):
         start = slots[first - 1][1] if first else slots[first][0]
         frames.append((start, slots[last - 1][1], slots[first:last]))
     return frames
+
+
+def pass_headroom(table, slots):
+    """Worst VSD less VDSAT of the pass device over the conduct phases of slots,
+    worst at the instant of each phase's peak current, and the highest peak."""
+    time = table["time"]
+    headroom = table["pass_vsd"] - table["pass_vdsat"]
+    lowest, at_peak, peak = [], [], []
+    for close, opened, _ in slots:
+        _, margins = window(time, headroom, close, opened)
+        times, currents = window(time, table["pass_ids"], close, opened)
+        index = int(np.argmax(currents))
+        lowest.append(float(np.min(margins)))
+        at_peak.append(at(time, headroom, times[index]))
+        peak.append(float(currents[index]))
+    return {"pass_headroom_mv": 1e3 * min(lowest), "pass_headroom_at_peak_mv": 1e3 * min(at_peak),
+            "pass_peak_ma": 1e3 * max(peak)}
 
 
 def measure(table, targets=TARGETS):
@@ -152,6 +171,14 @@ def measure(table, targets=TARGETS):
         if in_order[channel - 1] and within and abs(drift) < DRIFT_LIMIT_V:
             regulated += 1
 
+    # Headroom of the pass device while it serves the 2.5 V channel
+    present = [name for name in PASS_NAMES if name in table]
+    if 0 < len(present) < len(PASS_NAMES):
+        raise WaveformError(f"table lacks {', '.join(name for name in PASS_NAMES if name not in table)}")
+    if present:
+        own = [slot for _, _, frame in frames for slot in frame if slot[2] == HEADROOM_CHANNEL]
+        results.update(pass_headroom(table, own))
+
     results["regulated_channels"] = regulated
     results["frames"] = len(frames)
     return results
@@ -186,6 +213,8 @@ def main(argv=None):
                 return 2
             for item in value:
                 print(f"{name} = {item:.6g}")
+        elif isinstance(value, float):
+            print(f"{name} = {value:.6g}")
         else:
             print(f"{name} = {value}")
     return 0

@@ -93,6 +93,23 @@ def build(case, path):
                 current += peak * np.clip(1 - np.abs(offset - 100e-9) / 100e-9, 0, None)
         columns[f"i(vsense{channel})"] = current
 
+    # Pass device: a current peak and a headroom dip after each switch closes
+    if "pass_peak_ma" in case:
+        vsd = np.full_like(time, case["pass_vsd_v"])
+        ids = np.full_like(time, 12e-6)
+        count = [0, 0, 0, 0]
+        for slot_channel, _, close, _ in plan:
+            index = slot_channel - 1
+            dip = case["pass_dip_mv"][index] + case.get("pass_dip_growth_mv", 0.0) * count[index]
+            count[index] += 1
+            peak = np.clip(1 - np.abs(time - close - 100e-9) / 100e-9, 0, None)
+            sag = np.clip(1 - np.abs(time - close - case["pass_dip_delay_s"]) / 100e-9, 0, None)
+            ids += case["pass_peak_ma"][index] * 1e-3 * peak
+            vsd -= dip * 1e-3 * sag
+        columns["pass_vsd"] = vsd
+        columns["pass_vdsat"] = np.full_like(time, case["pass_vdsat_v"])
+        columns["pass_ids"] = ids
+
     names = [name for name in columns if name not in case.get("drop", [])]
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")

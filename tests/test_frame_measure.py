@@ -177,3 +177,41 @@ def test_ready_never_rises(tmp_path):
     result = run_script(case, tmp_path)
     assert result.returncode != 0
     assert "READY" in result.stderr
+
+
+def test_pass_headroom(tmp_path):
+    print("pass headroom read on channel 4 only, at its lowest and at the current peak")
+    result = measured(load_case("frame_headroom.json"), tmp_path)
+    assert result["pass_headroom_mv"] == pytest.approx(270.0, abs=0.5)
+    assert result["pass_headroom_at_peak_mv"] == pytest.approx(310.0, abs=0.5)
+    assert result["pass_peak_ma"] == pytest.approx(5.012, abs=0.002)
+
+
+@pytest.mark.parametrize("growth", [10.0, -10.0])
+def test_pass_headroom_worst_slot(tmp_path, growth):
+    print(f"channel 4 dip growing by {growth} mV a slot")
+    case = load_case("frame_headroom.json")
+    case["pass_dip_growth_mv"] = growth
+    result = measured(case, tmp_path)
+    worst = max(80.0, 80.0 + growth * (result["frames"] - 1))
+    assert result["pass_headroom_mv"] == pytest.approx(350.0 - worst, abs=0.5)
+
+
+def test_pass_headroom_absent_from_plain_frame(tmp_path):
+    print("a frame table without the pass device has no headroom figure")
+    path = tmp_path / "frame.txt"
+    build(load_case("frame_known.json"), path)
+    result = subprocess.run([sys.executable, SCRIPT, str(path), "--figures", "pass_headroom_mv"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no figure pass_headroom_mv" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["pass_vsd", "pass_vdsat", "pass_ids"])
+def test_pass_headroom_partial_table_fails(tmp_path, name):
+    print(f"frame table without {name}")
+    case = load_case("frame_headroom.json")
+    case["drop"] = [name]
+    result = run_script(case, tmp_path)
+    assert result.returncode != 0
+    assert name in result.stderr

@@ -1,0 +1,24 @@
+modrail frame with the pass device headroom, 2 us slots, 1 mA loads
+.include benches/cosim/sequencer_cosim.spice
+.include spice/modrail.spice
+.param slot_mode=0 iload=1m
+.param iload1={iload} iload2={iload} iload3={iload} iload4={iload}
+.include benches/include/frame_circuit.spice
+.option method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out1) v(out2) v(out3) v(out4) v(on1) v(on2) v(on3) v(on4) v(ready) v(xanalog.xcore.eao) i(vsense1) i(vsense2) i(vsense3) i(vsense4)
++ @n.xanalog.xcore.xpass.xmpass.nsg13_hv_pmos[vds] @n.xanalog.xcore.xpass.xmpass.nsg13_hv_pmos[vdss]
++ @n.xanalog.xcore.xpass.xmpass.nsg13_hv_pmos[ids]
+tran 20n 84u uic
+
+* take the pass device's own operating point
+* The kit's PSP model gives vds as VSD for a PMOS, and vdss as its saturation voltage.
+let pass_vsd = @n.xanalog.xcore.xpass.xmpass.nsg13_hv_pmos[vds]
+let pass_vdsat = @n.xanalog.xcore.xpass.xmpass.nsg13_hv_pmos[vdss]
+let pass_ids = @n.xanalog.xcore.xpass.xmpass.nsg13_hv_pmos[ids]
+wrdata frame.txt v(out1) v(out2) v(out3) v(out4) v(on1) v(on2) v(on3) v(on4) v(ready) v(xanalog.xcore.eao) i(vsense1) i(vsense2) i(vsense3) i(vsense4)
++ pass_vsd pass_vdsat pass_ids
+.endc
+.end
