@@ -20,6 +20,7 @@ SWITCH_TAIL_S = 62.5e-9
 DC_FRAMES = 2
 DRIFT_FRAMES = 4
 HEADROOM_CHANNEL = 4
+HEADROOM_CURRENT_A = 5e-3
 PASS_NAMES = ("pass_vsd", "pass_vdsat", "pass_ids")
 
 
@@ -54,10 +55,11 @@ def frames_of(slots):
 
 def pass_headroom(table, slots):
     """Worst VSD less VDSAT of the pass device over the conduct phases of slots,
-    worst at the instant of each phase's peak current, and the highest peak."""
+    at the instant of each phase's peak current, and wherever its current
+    crosses 5 mA either way, with the highest peak."""
     time = table["time"]
     headroom = table["pass_vsd"] - table["pass_vdsat"]
-    lowest, at_peak, peak = [], [], []
+    lowest, at_peak, at_level, peak = [], [], [], []
     for close, opened, _ in slots:
         _, margins = window(time, headroom, close, opened)
         times, currents = window(time, table["pass_ids"], close, opened)
@@ -65,8 +67,14 @@ def pass_headroom(table, slots):
         lowest.append(float(np.min(margins)))
         at_peak.append(at(time, headroom, times[index]))
         peak.append(float(currents[index]))
-    return {"pass_headroom_mv": 1e3 * min(lowest), "pass_headroom_at_peak_mv": 1e3 * min(at_peak),
-            "pass_peak_ma": 1e3 * max(peak)}
+        for rising in (True, False):
+            for instant in crossings(times, currents, HEADROOM_CURRENT_A, rising):
+                at_level.append(at(time, headroom, instant))
+    results = {"pass_headroom_mv": 1e3 * min(lowest), "pass_headroom_at_peak_mv": 1e3 * min(at_peak),
+               "pass_peak_ma": 1e3 * max(peak)}
+    if at_level:
+        results["pass_headroom_5ma_mv"] = 1e3 * min(at_level)
+    return results
 
 
 def measure(table, targets=TARGETS):

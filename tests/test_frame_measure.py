@@ -187,6 +187,27 @@ def test_pass_headroom(tmp_path):
     assert result["pass_peak_ma"] == pytest.approx(5.012, abs=0.002)
 
 
+def test_pass_headroom_at_5ma(tmp_path):
+    print("pass headroom at 5 mA read on the falling edge where the dip lies")
+    case = load_case("frame_headroom.json")
+    case["pass_peak_ma"] = [2.0, 3.0, 6.0, 10.0]
+    result = measured(case, tmp_path)
+    assert result["pass_headroom_5ma_mv"] == pytest.approx(270.1, abs=0.5)
+    assert result["pass_peak_ma"] == pytest.approx(10.012, abs=0.002)
+
+
+def test_pass_headroom_without_5ma(tmp_path):
+    print("no 5 mA crossing on channel 4 leaves the figure unmeasured")
+    case = load_case("frame_headroom.json")
+    case["pass_peak_ma"] = [2.0, 3.0, 6.0, 4.0]
+    path = tmp_path / "frame.txt"
+    build(case, path)
+    result = subprocess.run([sys.executable, SCRIPT, str(path), "--figures", "pass_headroom_5ma_mv"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "pass_headroom_5ma_mv" in result.stderr
+
+
 @pytest.mark.parametrize("growth", [10.0, -10.0])
 def test_pass_headroom_worst_slot(tmp_path, growth):
     print(f"channel 4 dip growing by {growth} mV a slot")
