@@ -120,4 +120,4 @@ The sequencer on the kit's stdcell transistors ran at about 10 s a simulated mic
 | scripts/ | synthesis, netlist writer, waveform measurements, the erramp layout, its picture and the own rule check |
 | tests/ | pytest cases of the measurements and the rule check, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | sign-off configurations (the macro and the drawn erramp), the locked limits and the pending list |
-| doc/ | design review, layout guide and picture, and notes on design failures |
+| doc/ | design review, layout guide and picture, crossing runs of the blocks, and notes on design failures |
