@@ -11,6 +11,7 @@ set wr_vecnames
 save v(out1) v(out2) v(out3) v(out4) v(on1) v(on2) v(on3) v(on4) v(ready) v(xanalog.xcore.eao) i(vsense1) i(vsense2) i(vsense3) i(vsense4)
 + @n.xanalog.xcore.xpass.xmpass.nsg13_hv_pmos[vds] @n.xanalog.xcore.xpass.xmpass.nsg13_hv_pmos[vdss]
 + @n.xanalog.xcore.xpass.xmpass.nsg13_hv_pmos[ids]
++ v(xanalog.xcore.on1_h) v(xanalog.xcore.on1_hb) v(xanalog.xcore.on2_h) v(xanalog.xcore.on2_hb) v(xanalog.xcore.on3_h) v(xanalog.xcore.on3_hb) v(xanalog.xcore.on4_h) v(xanalog.xcore.on4_hb)
 tran 20n 84u uic
 
 * take the pass device's own operating point
@@ -20,5 +21,6 @@ let pass_vdsat = @n.xanalog.xcore.xpass.xmpass.nsg13_hv_pmos[vdss]
 let pass_ids = @n.xanalog.xcore.xpass.xmpass.nsg13_hv_pmos[ids]
 wrdata frame.txt v(out1) v(out2) v(out3) v(out4) v(on1) v(on2) v(on3) v(on4) v(ready) v(xanalog.xcore.eao) i(vsense1) i(vsense2) i(vsense3) i(vsense4)
 + pass_vsd pass_vdsat pass_ids
++ v(xanalog.xcore.on1_h) v(xanalog.xcore.on1_hb) v(xanalog.xcore.on2_h) v(xanalog.xcore.on2_hb) v(xanalog.xcore.on3_h) v(xanalog.xcore.on3_hb) v(xanalog.xcore.on4_h) v(xanalog.xcore.on4_hb)
 .endc
 .end
