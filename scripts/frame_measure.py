@@ -19,6 +19,9 @@ KICK_WINDOW_S = 200e-9
 SWITCH_TAIL_S = 62.5e-9
 DC_FRAMES = 2
 DRIFT_FRAMES = 4
+HEADROOM_CHANNEL = 4
+HEADROOM_CURRENT_A = 5e-3
+PASS_NAMES = ("pass_vsd", "pass_vdsat", "pass_ids")
 
 
 def gate_names(channel):
@@ -86,6 +89,30 @@ def frames_of(slots):
         start = slots[first - 1][1] if first else slots[first][0]
         frames.append((start, slots[last - 1][1], slots[first:last]))
     return frames
+
+
+def pass_headroom(table, slots):
+    """Worst VSD less VDSAT of the pass device over the conduct phases of slots,
+    at the instant of each phase's peak current, and wherever its current
+    crosses 5 mA either way, with the highest peak."""
+    time = table["time"]
+    headroom = table["pass_vsd"] - table["pass_vdsat"]
+    lowest, at_peak, at_level, peak = [], [], [], []
+    for close, opened, _ in slots:
+        _, margins = window(time, headroom, close, opened)
+        times, currents = window(time, table["pass_ids"], close, opened)
+        index = int(np.argmax(currents))
+        lowest.append(float(np.min(margins)))
+        at_peak.append(at(time, headroom, times[index]))
+        peak.append(float(currents[index]))
+        for rising in (True, False):
+            for instant in crossings(times, currents, HEADROOM_CURRENT_A, rising):
+                at_level.append(at(time, headroom, instant))
+    results = {"pass_headroom_mv": 1e3 * min(lowest), "pass_headroom_at_peak_mv": 1e3 * min(at_peak),
+               "pass_peak_ma": 1e3 * max(peak)}
+    if at_level:
+        results["pass_headroom_5ma_mv"] = 1e3 * min(at_level)
+    return results
 
 
 def measure(table, targets=TARGETS):
@@ -197,6 +224,15 @@ def measure(table, targets=TARGETS):
 
     if 0 < len(results["settling_mv"]) < CHANNELS:
         raise WaveformError("settling could be measured on some channels only")
+
+    # Headroom of the pass device while it serves the 2.5 V channel
+    present = [name for name in PASS_NAMES if name in table]
+    if 0 < len(present) < len(PASS_NAMES):
+        raise WaveformError(f"table lacks {', '.join(name for name in PASS_NAMES if name not in table)}")
+    if present:
+        own = [slot for _, _, frame in frames for slot in frame if slot[2] == HEADROOM_CHANNEL]
+        results.update(pass_headroom(table, own))
+
     results["regulated_channels"] = regulated
     results["frames"] = len(frames)
     return results
@@ -232,6 +268,8 @@ def main(argv=None):
                 return 2
             for item in value:
                 print(f"{name} = {item:.6g}")
+        elif isinstance(value, float):
+            print(f"{name} = {value:.6g}")
         else:
             print(f"{name} = {value}")
     return 0

@@ -218,3 +218,62 @@ def test_ready_never_rises(tmp_path):
     result = run_script(case, tmp_path)
     assert result.returncode != 0
     assert "READY" in result.stderr
+
+
+def test_pass_headroom(tmp_path):
+    print("pass headroom read on channel 4 only, at its lowest and at the current peak")
+    result = measured(load_case("frame_headroom.json"), tmp_path)
+    assert result["pass_headroom_mv"] == pytest.approx(270.0, abs=0.5)
+    assert result["pass_headroom_at_peak_mv"] == pytest.approx(310.0, abs=0.5)
+    assert result["pass_peak_ma"] == pytest.approx(5.012, abs=0.002)
+
+
+def test_pass_headroom_at_5ma(tmp_path):
+    print("pass headroom at 5 mA read on the falling edge where the dip lies")
+    case = load_case("frame_headroom.json")
+    case["pass_peak_ma"] = [2.0, 3.0, 6.0, 10.0]
+    result = measured(case, tmp_path)
+    assert result["pass_headroom_5ma_mv"] == pytest.approx(270.1, abs=0.5)
+    assert result["pass_peak_ma"] == pytest.approx(10.012, abs=0.002)
+
+
+def test_pass_headroom_without_5ma(tmp_path):
+    print("no 5 mA crossing on channel 4 leaves the figure unmeasured")
+    case = load_case("frame_headroom.json")
+    case["pass_peak_ma"] = [2.0, 3.0, 6.0, 4.0]
+    path = tmp_path / "frame.txt"
+    build(case, path)
+    result = subprocess.run([sys.executable, SCRIPT, str(path), "--figures", "pass_headroom_5ma_mv"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "pass_headroom_5ma_mv" in result.stderr
+
+
+@pytest.mark.parametrize("growth", [10.0, -10.0])
+def test_pass_headroom_worst_slot(tmp_path, growth):
+    print(f"channel 4 dip growing by {growth} mV a slot")
+    case = load_case("frame_headroom.json")
+    case["pass_dip_growth_mv"] = growth
+    result = measured(case, tmp_path)
+    worst = max(80.0, 80.0 + growth * (result["frames"] - 1))
+    assert result["pass_headroom_mv"] == pytest.approx(350.0 - worst, abs=0.5)
+
+
+def test_pass_headroom_absent_from_plain_frame(tmp_path):
+    print("a frame table without the pass device has no headroom figure")
+    path = tmp_path / "frame.txt"
+    build(load_case("frame_known.json"), path)
+    result = subprocess.run([sys.executable, SCRIPT, str(path), "--figures", "pass_headroom_mv"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no figure pass_headroom_mv" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["pass_vsd", "pass_vdsat", "pass_ids"])
+def test_pass_headroom_partial_table_fails(tmp_path, name):
+    print(f"frame table without {name}")
+    case = load_case("frame_headroom.json")
+    case["drop"] = [name]
+    result = run_script(case, tmp_path)
+    assert result.returncode != 0
+    assert name in result.stderr
