@@ -13,7 +13,8 @@ xrbot3 BOT2 BOT3 VSS rppd w=2u l=36.5u b=9
 xrbot4 BOT3 VSS VSS rppd w=2u l=36.5u b=9
 
 * precharge divider
-* PREGND is grounded only in phase B, so these draw about 2 uA averaged over a frame.
+* PREGND is grounded only while EQ is high (phase B and the hold), about 2 uA in all
+* averaged over a frame.
 * 1u/380u: 100 kohm each, 50 kohm at PRE, settles the amplifier inputs within 60 ns
 xrpre1 OUT PRE VSS rppd w=1u l=380u b=0
 xrpre2 PRE PREGND VSS rppd w=1u l=380u b=0

@@ -37,7 +37,7 @@ A slot is 8 clock periods of the 4 MHz clock, or 4 with SLOT_1US high, and the c
 | B, equalise | 125 to 250 ns | 1 | 1 | 1 | 0 |
 | C, conduct | 250 ns to slot end | 1 | 0 | 1 | 1 |
 
-In phase B the incoming reference tap drives both amplifier inputs through the equaliser, EAO is preset to the replica level VX, and PG is released from its park while every output switch is still open. After power-on the sequencer holds SEL1 and EQ high with every switch open until BIAS_OK and RST_N have both been high for 96 clock periods. It then drops SEL1 and EQ on the falling clock edge before slot 1, raises READY on the next rising edge, and takes slot 1 through phases A and B like every other slot. BIAS_OK stays low until the bias runs and VDD is above about 2.6 V.
+In phase B the precharge divider of the incoming output drives both amplifier inputs to half that output through the equaliser, EAO is preset to the replica level VX, VP is joined to the incoming output through a weak switch, and PG is released from its park while every output switch is still open. The reference and feedback taps are switched in only with ONi, so phase C starts with the amplifier reading the channel's own error and no tap is loaded in phase B or in the hold. The precharge dividers (2 x 100 kohm each) are grounded only while EQ is high, in phase B and in the hold. After power-on the sequencer holds SEL1 and EQ high with every switch open until BIAS_OK and RST_N have both been high for 96 clock periods. It then drops SEL1 and EQ on the falling clock edge before slot 1, raises READY on the next rising edge, and takes slot 1 through phases A and B like every other slot. BIAS_OK stays low until the bias runs and VDD is above about 2.6 V.
 
 RST_N low opens every output switch, parks PG and returns SEL1 and EQ to the hold at once, without a clock, and its release passes through a two-stage synchroniser. A later reset (BIAS_OK staying high) restarts cycling within three clock periods without a new hold, and BIAS_OK low returns the sequencer to its power-on state. SLOT_1US is taken at the start of a frame. Every control is a flop output, or the AND of a rising-edge and a falling-edge flop of which only one changes at any edge. DRIVE is the OR of such ANDs, of which only one changes at any edge, and a reset only lowers them. READY reflects the sequencer only: if CLK stops, one output switch may stay closed and the other outputs are not served.
 
