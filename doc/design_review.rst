@@ -1,11 +1,18 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. Each finding
-below was worked through by hand from the specification and the plan, and the plan carries
-every fix. A second reading of the plan added findings 10 and 11. The last column says which
-test or run covers the finding, and whether it has been run. Every figure names the bench
-and corner that made it, from the runs of the first whole macro at the typical corner.
+The plan was reviewed before design work by readers who had no part in it (findings 1 to
+9). Each finding was worked through by hand from the specification and the plan, and the
+plan carries every fix. The first whole macro was then read again block by block, with its
+typical frame and light-load runs simulated again (findings 10 to 20, numbered as in that
+review). Findings 21 to 23 came from a second reading of the plan and from the frame_light
+bench while the first macro was built. The changes to the plan that followed were read by
+a reader with no part in them (findings 24 to 26, at the end).
+
+The last column says which test or run covers the finding, and whether it has been run.
+Every figure names its bench, corner and commit, and whether the error amplifier was
+simulated as its schematic or its extracted layout. A run named "review run" is a make
+target whose record is in doc/review-runs/.
 
 .. list-table::
    :header-rows: 1
@@ -27,12 +34,10 @@ and corner that made it, from the runs of the first whole macro at the typical c
        the replica level VX of the error amplifier, so every conduct phase starts from the
        same drive. The pass current is limited.
      - The frame bench at every corner and mismatch sample (ripple_mv and regulated_channels
-       with its drift condition) runs in CI. At typ it gives four regulated channels and at
-       most 9.3 mV of ripple. The printed eao_excursion_v (EAO at the end of the slot less
-       its lowest value in the first 200 ns of phase C) reads 0.51 to 0.80 V at typ against
-       the 0.3 V asked for. Most of it is the amplifier answering the 6 mV sag of its own
-       channel, not a kick between the inputs, but the figure is open. The frame run at
-       10 uA loads has not been run.
+       with its drift condition) runs in CI. At typ (extracted, c5c07e6) it gives four
+       regulated channels, at most 8.9 mV of ripple and no slot opening above target. The
+       eao_excursion criterion was dropped (finding 12); the kick is read as charge
+       (finding 10). Review run frame_10ua (typ, extracted, e3a7dd4): 4 regulated, drift at most 0.041 mV a frame, ripple at most 2.6 mV, no slot opened above target.
    * - 2
      - With VDD up and VDDD at 0 every level shifter settles by mismatch, so two output
        switches can join two outputs. With VDDD first and VDD late, READY rises before the
@@ -41,10 +46,9 @@ and corner that made it, from the runs of the first whole macro at the typical c
      - Every level shifter holds OUT low while VDDD is absent, through its own VDDD detector.
        The hold counts from BIAS_OK, which comes from the VDD domain.
      - The levelshift_absent block bench holds OUT below 18 mV with VDDD absent at all three
-       corners. The startup bench prints ready_margin_us, which reads -6.5 us at typ,
-       because the equaliser pulls the taps low during the hold while OUT1 is still at
-       zero (doc/notes/startup-taps-loaded-in-hold.md). This is open. The runs with VDDD
-       100 us late and VDD 60 us late are not built yet.
+       corners, and below 8.4 mV at ss, 3.6 V, -40 C with five mismatch samples
+       (doc/crossings.md). The startup bench prints ready_margin_us, 22.6 us at typ
+       (extracted, 9d04417). Review runs startup_vddd_late and startup_vdd_late (typ, extracted, a6241c7): no two output switches closed together, no switch closed before READY, READY margin 22.9 and 22.6 us.
    * - 3
      - A reset pulse during operation reruns the whole hold, so the outputs go unserved for
        up to 41 us and sag by up to 4 %.
@@ -52,16 +56,16 @@ and corner that made it, from the runs of the first whole macro at the typical c
      - The hold follows power-on only (BIAS_OK low). A later reset restarts cycling within
        three clock periods. SLOT_1US is taken at the start of a frame.
      - The sequencer RTL does this, and the sequencer_cosim block bench shows READY 96
-       periods after BIAS_OK. The self-checking logic bench and the frame run with a 1 us
-       reset pulse are not built yet.
+       periods after BIAS_OK. benches/rtl/slot_sequencer_tb.sv checks it on the RTL and
+       the netlist (`make rtl_check`). Review run rst_pulse (typ, extracted, 43e2eaa): every switch gate opened 2.8 ns after RST_N fell, ON1 closed again 2.9 clock periods after the release with no new hold, the outputs fell by at most 0.84 % and all four stayed regulated.
    * - 4
      - During the hold the amplifier inputs float, EAO rails by its offset, and the first
        slot opens with the pass device fully on.
      - Serious
      - During the hold the amplifier sees channel 1's taps with the equaliser closed, PG is
        parked and the pass current is limited.
-     - The first frames of the frame bench cover it at every corner. The run of channel 1
-       charging from zero and the model's charge-up are not built yet.
+     - The first frames of the frame bench cover it at every corner. The model's charge-up
+       is not built yet. Review run ch1_from_zero (typ, extracted, 8d7551f): slot 1 opened after a 250 ns break with 125 ns of phase B and DRIVE 125 ns ahead of ON1; OUT1 reached 97.5 % of target 339 us after READY and 99 % at 346 us with 0.19 % overshoot, while the other outputs stayed within -0.70 and +0.26 %. At the level-shifted gates the equaliser gate fell 1.8 ns after the ON1 gate rose.
    * - 5
      - With fewer than six frames after READY a channel gaining 3 mV a frame passes every
        figure.
@@ -84,13 +88,17 @@ and corner that made it, from the runs of the first whole macro at the typical c
      - Pass device 2000 um by 0.5 um and output switch PMOS sized at ss, 3.0 V and 105 C.
      - The pass_stage_dc and pass_stage_switch block benches at ss, 3.0 V and 105 C give
        144 mV of VSD less VDSAT at 5 mA on channel 4 and 20 ohm of switch resistance. The
-       crossing run of the frame bench there has not been run.
+       frame bench there (`make crossing-frame`, schematic, 9d04417) also gives 144 mV
+       where the pass current crosses 5 mA. The channel 4 burst peaks at 11.75 mA, where
+       VSD less VDSAT is -101 mV, so the pass device is in triode for 474 ns of each
+       channel 4 slot. The frame still regulates all four channels with at most 8.1 mV of
+       ripple (doc/crossings.md).
    * - 8
      - If CLK stops, one switch may stay closed and the other outputs sag while READY stays
        high.
      - Moderate
      - None in hardware. The datasheet must state that READY reflects the sequencer only.
-     - The run with CLK stopped is not built yet.
+     - Review runs clk_stopped_high and clk_stopped_low (typ, extracted, 43e2eaa): with CLK stopped for 40 us, exactly one switch stayed closed (OUT2), READY stayed high, and the other outputs sagged by up to 4.8 % (OUT1) before the clock returned. This is the behaviour the datasheet must state.
    * - 9
      - At 46 dB the finite gain of the amplifier costs about 6 mV on the 1.0 V channel.
      - Minor
@@ -98,19 +106,115 @@ and corner that made it, from the runs of the first whole macro at the typical c
      - The loop bench prints dc_gain_db, 50.6 to 51.8 dB at typ. The dc_error rows cover
        the error itself.
    * - 10
+     - Every slot opened with a kick from the equaliser. In frame_light at typ, slot 2 with
+       OUT2 0.84 mV above target gained 0.30 mV within 100 ns of phase C, because the
+       equaliser's turn-off charge left INR and INF apart and INF recovered only through
+       the 100 kohm divider. VP floated up to 2.6 V in phase B.
+     - Serious
+     - Both inputs are precharged in phase B from a precharge divider of the incoming
+       output, the tap switches close only with ONi, and VP is preset to the incoming
+       output (doc/notes/slot-opening-kick.md). frame_measure.py prints kick_charge_pc and
+       kick_slots for each channel.
+     - The slot_kick block bench at typ (schematic, 884e6f7) gives 0.39 pC or less into an
+       output 5 mV above target in the first 200 ns of phase C, and a net outflow over the
+       slot. frame at typ (extracted, c5c07e6): kick_charge_pc 0, no slot opened above
+       target. Review run frame_10ua (typ, extracted, e3a7dd4): 4 regulated, drift at most 0.041 mV a frame, ripple at most 2.6 mV, no slot opened above target.
+   * - 11
+     - The unloaded outputs converged from above, so an 84 us bench that starts at target
+       still saw them climbing, and about 150 to 200 uA of the 376.5 uA quiescent figure
+       was charge stored in the hold capacitors.
+     - Moderate
+     - The quiescent bench averages over three whole frames, prints each output's drift
+       and stored charge, and takes the stored charge off the supply current. It prints the
+       VDD current of every block.
+     - quiescent at typ (extracted, 0fa4758): 160.2 uA net, 199.3 uA raw, 39.1 uA stored,
+       drift 0.05 to 0.72 mV over the window. The VDDD current of the sequencer's own logic
+       is not in it, because every run of its stdcell transistors stopped with a time step
+       too small (doc/notes/transistor-sequencer-timestep.md). Open.
+   * - 12
+     - The eao_excursion criterion of finding 1 failed a correct circuit, since EAO must
+       swing 0.9 V to recharge OUT4 from its sag.
+     - Moderate
+     - eao_excursion is no longer printed. The kick is judged by the charge into an output
+       above target (finding 10).
+     - tests/test_frame_measure.py checks that the figure is gone and that the kick charge
+       is read in both orders.
+   * - 13
+     - Power-down joined the outputs. With VDD falling from 3.3 V to 0 in 10 us, the PMOS
+       switch of OUT4 conducted into VP and VP turned the other PMOS switches on backwards.
+     - Serious
+     - Not fixed. It needs the wells and off-levels of the output switches on the higher
+       of VDD and VP, or back-to-back switches.
+     - Review run power_down (typ, extracted, 43e2eaa): OUT1 rose 8.2 % and OUT2 1.5 % above target while VDD fell (limit 2.5 %). Fails. Finding 25 repeats the case on the changed circuit. Open, in the
+       pending list.
+   * - 14
+     - The level shifter's VDDD detector could stay at "absent" at ss, -40 C, 3.6 V with
+       VDDD at 1.08 V.
+     - Serious
+     - The hold device only has to beat leakage (doc/notes/levelshift-detector-hold.md).
+     - The levelshift_absent block bench at that crossing with five mismatch samples is
+       part of `make crossings` (doc/crossings.md).
+   * - 15
+     - RST_N acted only through the clock.
+     - Serious
+     - RST_N clears the release synchroniser at once, which resets every slot flop; its
+       release is synchronous (doc/notes/sequencer-reset-and-first-slot.md).
+     - `make rtl_check` on the RTL and the netlist, 1304 checks, no failure; the pytest
+       cases run the testbench on four broken copies, each of which fails.
+       Review run rst_pulse (typ, extracted, 43e2eaa): every switch gate opened 2.8 ns after RST_N fell, ON1 closed again 2.9 clock periods after the release with no new hold, the outputs fell by at most 0.84 % and all four stayed regulated. Review runs clk_stopped_high and clk_stopped_low (typ, extracted, 43e2eaa): with CLK stopped for 40 us, exactly one switch stayed closed (OUT2), READY stayed high, and the other outputs sagged by up to 4.8 % (OUT1) before the clock returned. This is the behaviour the datasheet must state.
+   * - 16
+     - Slot 1 after the hold or a reset skipped phases A and B.
+     - Moderate
+     - The first slot passes through phases A and B like every other.
+     - sequencer_cosim block bench at typ: phase B 125 ns, ON1 250 ns after READY.
+       Review run ch1_from_zero (typ, extracted, 8d7551f): slot 1 opened after a 250 ns break with 125 ns of phase B and DRIVE 125 ns ahead of ON1; OUT1 reached 97.5 % of target 339 us after READY and 99 % at 346 us with 0.19 % overshoot, while the other outputs stayed within -0.70 and +0.26 %. At the level-shifted gates the equaliser gate fell 1.8 ns after the ON1 gate rose.
+   * - 17
+     - An overloaded slot could spill into the next channel, because the folded branch took
+       200 ns to recover against a 125 ns phase B.
+     - Moderate
+     - The precharge now starts every phase B from the incoming output's own level, and EAO
+       is preset to VX. No change was made to the folded branch.
+     - Review run frame_out2_5ma (typ, extracted, e3a7dd4): the three channels at 1 mA stayed regulated; OUT2 itself sat 8.3 % low, because a quarter of the frame at the current limit cannot carry 5 mA.
+   * - 18
+     - Three benches could pass a broken circuit (line, startup, refbuf), and frame_measure
+       read switch order on the logic side and settling at one instant.
+     - Moderate
+     - line prints each output at 3.0 and 3.6 V and a project row holds it to the band;
+       start-up runs a dozen slots past READY and judges every tap against its nominal;
+       refbuf is loaded with the error amplifier in phase C of the channel under test and
+       read by voltage injection; frame_measure reads order and break-before-make at the
+       level-shifted gates and settling as the worst deviation from 1.5 us to the slot end.
+     - pytest cases for each (tests/test_frame_measure.py: late PMOS gate, gate delay, late
+       bump). startup at typ (extracted, 9d04417): settle 10.05 us, READY margin 22.6 us,
+       worst tap error 0.0015 %.
+   * - 19
+     - The Icarus co-simulation voided every fast_hot frame run.
+     - Serious
+     - Verilator through vlnggen, without timing, one input and one output vector
+       (doc/notes/frame-cosim-time-reversal.md).
+     - frame at fast_hot (schematic, 12b9d86): 4 channels, no error line. The sign-off run
+       covers every corner and seed.
+   * - 20
+     - Start-up loaded the taps during the hold.
+     - Serious
+     - The feedback and the reference tap switches close only with ONi, so no tap is loaded
+       in the hold.
+     - startup at typ (extracted, 9d04417) as in finding 18, and at slow_cold and fast_hot
+       (schematic, ebbde42): settle 10.11 and 10.02 us, READY margin 23.8 and 21.6 us.
+   * - 21
      - With OUT1 at 1 mA and OUT2 unloaded, slot 2 opens with EAO still at the level of
        slot 1, so the pass device overcharges OUT2 every frame.
      - Serious
      - EAO is preset in phase B to VX, a replica of the level at which the pass device
        carries about 12 uA, so each slot starts with the pass device almost off and not at
-       the last channel's drive. PG is released in phase B (finding 12). A clamp of EAO to
+       the last channel's drive. PG is released in phase B (finding 23). A clamp of EAO to
        VDD was tried first and left out, because the amplifier took 340 to 960 ns to come
        back from the rail.
      - The frame_light bench (channel 1 at 1 mA, the others unloaded) is the project's row
-       light_load. At typ the unloaded outputs still climb by 0.17, 0.19 and 0.39 mV a
-       frame (limit 0.2), so it reads 3 of 4 and is pending. Before the fixes they climbed
-       by 1.4 to 1.6 mV a frame.
-   * - 11
+       light_load. Before the fixes the unloaded outputs climbed by 1.4 to 1.6 mV a frame,
+       and with the preset alone by up to 0.39 mV. With the precharge of finding 10,
+       frame_light at typ (schematic, 884e6f7) gives 4 of 4 and at most 0.011 mV a frame.
+   * - 22
      - On a 10 ms VDD ramp, BIAS_OK reporting bias current alone would let the slots start
        near 1.5 V, where the reference buffer cannot work.
      - Serious
@@ -118,7 +222,7 @@ and corner that made it, from the runs of the first whole macro at the typical c
      - The bias_dc and bias_startup block benches put the rising threshold at 2.64 V (typ),
        2.76 V (slow_cold) and 2.54 V (fast_hot), above the 2.1 V that the buffer needs. The
        case held for the plan and not for this design.
-   * - 12
+   * - 23
      - Found on the frame_light bench, not by a reader. When PG was released from its park
        at the start of phase C, its fall of about 1 V coupled through the follower's gate
        onto EAO, which dropped by 0.6 V within 40 ns, so the pass device ran at its current
@@ -126,7 +230,59 @@ and corner that made it, from the runs of the first whole macro at the typical c
      - Serious
      - The sequencer raises DRIVE at the start of phase B, while every output switch is
        still open and the preset holds EAO, so the kick settles before phase C. This
-       changes the slot timing of the plan (DRIVE was low in phase B), and the change has
-       not been reviewed by anyone who had no part in it.
+       changes the slot timing of the plan (DRIVE was low in phase B). Findings 24 to 26
+       come from the review of this and the later changes.
      - The frame and frame_light benches at typ. The kick is gone from phase C, and the
        frame figures moved by less than 2 mV.
+
+Review of the changed plan
+--------------------------
+
+The changes after the first macro were given, with the specification and the plan, to a
+reader who had no part in them: DRIVE in phase B, the tap switches on ONi, the precharge
+dividers and their switches, the VP preset, the asynchronous reset and the new ports. The
+reader worked cases by hand and with short runs of the circuit at commit 9d04417 at typ,
+with the controls as PWL sources at VDDD behind 1 kohm, and reported the three faults
+below. It found no fault in phase B settling at the three sign-off corners (within 0.3 mV
+of OUT/2), in the NMOS switches at 1.25 V, in the precharge divider against the feedback
+divider (PRE 1 to 2 mV above FB, in the cut direction), or in light load (no slot put
+charge into an output 5 mV above target). It did not run mismatch, 1 us slots, the
+co-simulated sequencer, VDDD absent while VDD falls, or power-down away from typ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - 24
+     - In the hold and while RST_N is low, SEL1 and EQ stay high with DRIVE low, so the VP
+       discharge device and the OUT1 preset switch conduct together. At typ OUT1 sank
+       88.5 uA (80.9 uA through the preset switch), about 35 times its divider current,
+       and OUT1 fell at about 88 mV a millisecond of reset.
+     - Minor
+     - The selected output reaches VP only through a further 4u/1u CMOS switch on DRIVE,
+       so the preset acts in phases B and C only (spice/pass_stage.spice).
+     - By construction the preset switches are open while DRIVE is low. frame_light at typ (extracted, 7cae147) still gives 4 of 4 channels and at most 0.013 mV of drift a frame. The reset case was not simulated again.
+   * - 25
+     - Finding 13 is still in the circuit, and the new preset PMOS devices have their wells
+       on VDD too. VDD falling from 3.3 V to 0 in 10 us with VDDD at 1.2 V raised OUT1 to
+       1.0786 V (7.9 % above target). With the output switches removed no output rose,
+       but the OUT4 preset PMOS still passed 3.47 nC out of OUT4 into VDD.
+     - Serious
+     - Not fixed, as finding 13.
+     - Open, in the pending list with finding 13.
+   * - 26
+     - After a slot that ends far from target, phase B does not bring both inputs to
+       OUTi/2. With OUT1 starting at 0 V and OUT2 at 5 mA, phase B of slot 2 ended with INR
+       at 0.6129 V against OUT2/2 = 0.589 V, so the amplifier read a cut error of up to
+       10 mV for the first 200 ns of phase C while OUT2 was 22 mV low. The turn-off of the
+       channel 1 precharge switch at 0 V drove PB to -0.27 V.
+     - Minor
+     - Not fixed. The pass current still reached 13.4 mA by 4.30 us in that run, and no
+       row of the specification broke. A discharge of PB, INR and INF in phase A would
+       bound the start of phase B.
+     - The reader's run only. The review run ch1_from_zero (finding 4) charges OUT1 from zero with the other channels at 1 mA and finds them regulated.
