@@ -28,7 +28,7 @@ The deck (benches/crossings/frame_headroom.sp) is the frame bench with the pass 
 
 ## Runs recorded here
 
-Every run simulated the schematics with their estimated wire loads. The drawn error amplifier is not used, because the crossing configuration has no layout.
+Every run simulated the schematics. The error amplifier's schematic has carried no estimated wire loads since it was drawn, and its extraction is not used, because the crossing configuration has no layout. After these runs the VP preset of the pass stage was made to act only while DRIVE is high (commit 7cae147), and the crossings have not been run again since.
 
 | Run | Command | Commit |
 |---|---|---|
