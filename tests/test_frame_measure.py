@@ -147,6 +147,46 @@ def test_kick_after_switch_opens(tmp_path):
     assert max(result["kick_charge_pc"]) < 0.5
 
 
+@pytest.mark.parametrize("channel", [1, 3])
+def test_gate_overlap(tmp_path, channel):
+    print(f"PMOS gate of channel {channel} opens 0.4 us late while its ON signal is in time")
+    case = load_case("frame_known.json")
+    case["pmos_late_channel"] = channel
+    case["pmos_late_s"] = 0.4e-6
+    path = tmp_path / "frame.txt"
+    build(case, path)
+    logic_side = frame_measure.measure(load_table(path, REQUIRED))
+    assert logic_side["regulated_channels"] == 2
+    gates = [name for k in range(1, 5) for name in frame_measure.gate_names(k)]
+    case["drop"] = [f"v({name})" for name in gates]
+    build(case, path)
+    assert frame_measure.measure(load_table(path, REQUIRED))["regulated_channels"] == 4
+
+
+def test_gate_delay_moves_slots(tmp_path):
+    print("gates 50 ns behind ON move the end of the counted window by 50 ns")
+    case = load_case("frame_kick.json")
+    case["kick_delay_s"] = 1.77e-6
+    early = measured(case, tmp_path)["kick_charge_pc"]
+    case["gate_delay_s"] = 50e-9
+    late = measured(case, tmp_path)["kick_charge_pc"]
+    # The window ends 45 ns into the kick's rise on ON, 95 ns on the gates.
+    assert [value / total for value, total in zip(early[:3], (10.0, 20.0, 40.0))] == pytest.approx([0.11] * 3, abs=0.02)
+    assert [value / total for value, total in zip(late[:3], (10.0, 20.0, 40.0))] == pytest.approx([0.47] * 3, abs=0.03)
+    assert late[3] == 0.0
+
+
+@pytest.mark.parametrize("bumps, channel", [([0.0, 2.0, 0.0, 0.0], 1), ([0.0, 0.0, 0.0, 3.0], 3)])
+def test_settling_late_bump(tmp_path, bumps, channel):
+    print(f"a bump 1.7 us into each slot of channel {channel + 1}")
+    case = load_case("frame_known.json")
+    case["bump_mv"] = bumps
+    result = measured(case, tmp_path)
+    assert result["settling_mv"][channel] == pytest.approx(bumps[channel], abs=0.05)
+    quiet = [index for index in (0, 1, 3) if index != channel]
+    assert max(result["settling_mv"][index] for index in quiet) < 0.01
+
+
 def test_missing_file_fails(tmp_path):
     print("missing waveform file")
     result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "absent.txt")], capture_output=True, text=True)
@@ -154,11 +194,12 @@ def test_missing_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change", [
-    {"append_lines": ["1.0e-4 garbage" + " 0" * 13]},
+    {"append_lines": ["1.0e-4 garbage" + " 0" * 21]},
     {"append_lines": ["1.0e-4 1.0"]},
     {"drop": ["v(out3)"]},
     {"drop": ["v(ready)"]},
     {"drop": ["i(vsense3)"]},
+    {"drop": ["v(xanalog.xcore.on2_hb)"]},
     {"frames": 2},
 ])
 def test_bad_input_fails(tmp_path, change):
@@ -203,3 +244,62 @@ def test_after_too_late_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "whole frames after" in result.stderr
+
+
+def test_pass_headroom(tmp_path):
+    print("pass headroom read on channel 4 only, at its lowest and at the current peak")
+    result = measured(load_case("frame_headroom.json"), tmp_path)
+    assert result["pass_headroom_mv"] == pytest.approx(270.0, abs=0.5)
+    assert result["pass_headroom_at_peak_mv"] == pytest.approx(310.0, abs=0.5)
+    assert result["pass_peak_ma"] == pytest.approx(5.012, abs=0.002)
+
+
+def test_pass_headroom_at_5ma(tmp_path):
+    print("pass headroom at 5 mA read on the falling edge where the dip lies")
+    case = load_case("frame_headroom.json")
+    case["pass_peak_ma"] = [2.0, 3.0, 6.0, 10.0]
+    result = measured(case, tmp_path)
+    assert result["pass_headroom_5ma_mv"] == pytest.approx(270.1, abs=0.5)
+    assert result["pass_peak_ma"] == pytest.approx(10.012, abs=0.002)
+
+
+def test_pass_headroom_without_5ma(tmp_path):
+    print("no 5 mA crossing on channel 4 leaves the figure unmeasured")
+    case = load_case("frame_headroom.json")
+    case["pass_peak_ma"] = [2.0, 3.0, 6.0, 4.0]
+    path = tmp_path / "frame.txt"
+    build(case, path)
+    result = subprocess.run([sys.executable, SCRIPT, str(path), "--figures", "pass_headroom_5ma_mv"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "pass_headroom_5ma_mv" in result.stderr
+
+
+@pytest.mark.parametrize("growth", [10.0, -10.0])
+def test_pass_headroom_worst_slot(tmp_path, growth):
+    print(f"channel 4 dip growing by {growth} mV a slot")
+    case = load_case("frame_headroom.json")
+    case["pass_dip_growth_mv"] = growth
+    result = measured(case, tmp_path)
+    worst = max(80.0, 80.0 + growth * (result["frames"] - 1))
+    assert result["pass_headroom_mv"] == pytest.approx(350.0 - worst, abs=0.5)
+
+
+def test_pass_headroom_absent_from_plain_frame(tmp_path):
+    print("a frame table without the pass device has no headroom figure")
+    path = tmp_path / "frame.txt"
+    build(load_case("frame_known.json"), path)
+    result = subprocess.run([sys.executable, SCRIPT, str(path), "--figures", "pass_headroom_mv"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no figure pass_headroom_mv" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["pass_vsd", "pass_vdsat", "pass_ids"])
+def test_pass_headroom_partial_table_fails(tmp_path, name):
+    print(f"frame table without {name}")
+    case = load_case("frame_headroom.json")
+    case["drop"] = [name]
+    result = run_script(case, tmp_path)
+    assert result.returncode != 0
+    assert name in result.stderr

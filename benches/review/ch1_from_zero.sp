@@ -11,12 +11,14 @@ set wr_vecnames
 save v(out1) v(out2) v(out3) v(out4) v(on1) v(on2) v(on3) v(on4) v(sel1) v(equ) v(drive) v(ready)
 + v(xanalog.xcore.on1_h) v(xanalog.xcore.equ_h) v(xanalog.xcore.eao) v(xanalog.xcore.xpass.pg)
 + i(vsense1) i(vsense2) i(vsense3) i(vsense4)
++ v(xanalog.xcore.on1_hb) v(xanalog.xcore.on2_h) v(xanalog.xcore.on2_hb) v(xanalog.xcore.on3_h) v(xanalog.xcore.on3_hb) v(xanalog.xcore.on4_h) v(xanalog.xcore.on4_hb)
 
 * Leave OUT1 at zero: its precharge target stays at 0 V
 alter @vtarget1[pwl] = [ 0 0 1u 0 ]
 tran 20n 420u uic
 wrdata frame.txt v(out1) v(out2) v(out3) v(out4) v(on1) v(on2) v(on3) v(on4) v(ready) v(xanalog.xcore.eao)
 + i(vsense1) i(vsense2) i(vsense3) i(vsense4)
++ v(xanalog.xcore.on1_h) v(xanalog.xcore.on1_hb) v(xanalog.xcore.on2_h) v(xanalog.xcore.on2_hb) v(xanalog.xcore.on3_h) v(xanalog.xcore.on3_hb) v(xanalog.xcore.on4_h) v(xanalog.xcore.on4_hb)
 
 * Time the first slot after the hold
 meas tran ready_rise when v(ready)=0.6 rise=1

@@ -19,10 +19,12 @@ set wr_vecnames
 save v(out1) v(out2) v(out3) v(out4) v(on1) v(on2) v(on3) v(on4) v(ready) v(clk) v(drive)
 + v(xanalog.xcore.on1_h) v(xanalog.xcore.on2_h) v(xanalog.xcore.on3_h) v(xanalog.xcore.on4_h)
 + v(xanalog.xcore.xpass.pg) v(xanalog.xcore.eao) i(vsense1) i(vsense2) i(vsense3) i(vsense4)
++ v(xanalog.xcore.on1_hb) v(xanalog.xcore.on2_hb) v(xanalog.xcore.on3_hb) v(xanalog.xcore.on4_hb)
 tran 20n 126u uic
 wrdata frame.txt v(out1) v(out2) v(out3) v(out4) v(on1) v(on2) v(on3) v(on4) v(ready) v(xanalog.xcore.eao)
 + i(vsense1) i(vsense2) i(vsense3) i(vsense4) v(clk) v(drive) v(xanalog.xcore.xpass.pg)
 + v(xanalog.xcore.on1_h) v(xanalog.xcore.on2_h) v(xanalog.xcore.on3_h) v(xanalog.xcore.on4_h)
++ v(xanalog.xcore.on1_hb) v(xanalog.xcore.on2_hb) v(xanalog.xcore.on3_hb) v(xanalog.xcore.on4_hb)
 
 * Count the switches closed during the stop, and read READY
 let closed = (v(xanalog.xcore.on1_h) gt 1.65) + (v(xanalog.xcore.on2_h) gt 1.65) + (v(xanalog.xcore.on3_h) gt 1.65) + (v(xanalog.xcore.on4_h) gt 1.65)
