@@ -37,7 +37,7 @@ target whose record is in doc/review-runs/.
        with its drift condition) runs in CI. At typ (extracted, c5c07e6) it gives four
        regulated channels, at most 8.9 mV of ripple and no slot opening above target. The
        eao_excursion criterion was dropped (finding 12); the kick is read as charge
-       (finding 10). Review run frame_10ua (typ, extracted, e3a7dd4): 4 regulated, drift at most 0.041 mV a frame, ripple at most 2.6 mV, no slot opened above target.
+       (finding 10). Review run frame_10ua (typ, extracted, 43e2eaa): 4 regulated, drift at most 0.041 mV a frame, ripple at most 2.6 mV, no slot opened above target.
    * - 2
      - With VDD up and VDDD at 0 every level shifter settles by mismatch, so two output
        switches can join two outputs. With VDDD first and VDD late, READY rises before the
@@ -118,7 +118,7 @@ target whose record is in doc/review-runs/.
      - The slot_kick block bench at typ (schematic, 884e6f7) gives 0.39 pC or less into an
        output 5 mV above target in the first 200 ns of phase C, and a net outflow over the
        slot. frame at typ (extracted, c5c07e6): kick_charge_pc 0, no slot opened above
-       target. Review run frame_10ua (typ, extracted, e3a7dd4): 4 regulated, drift at most 0.041 mV a frame, ripple at most 2.6 mV, no slot opened above target.
+       target. Review run frame_10ua (typ, extracted, 43e2eaa): 4 regulated, drift at most 0.041 mV a frame, ripple at most 2.6 mV, no slot opened above target.
    * - 11
      - The unloaded outputs converged from above, so an 84 us bench that starts at target
        still saw them climbing, and about 150 to 200 uA of the 376.5 uA quiescent figure
@@ -174,7 +174,7 @@ target whose record is in doc/review-runs/.
      - Moderate
      - The precharge now starts every phase B from the incoming output's own level, and EAO
        is preset to VX. No change was made to the folded branch.
-     - Review run frame_out2_5ma (typ, extracted, e3a7dd4): the three channels at 1 mA stayed regulated; OUT2 itself sat 8.3 % low, because a quarter of the frame at the current limit cannot carry 5 mA.
+     - Review run frame_out2_5ma (typ, extracted, 8d7551f): the three channels at 1 mA stayed regulated; OUT2 itself sat 8.3 % low, because a quarter of the frame at the current limit cannot carry 5 mA.
    * - 18
      - Three benches could pass a broken circuit (line, startup, refbuf), and frame_measure
        read switch order on the logic side and settling at one instant.
