@@ -8,13 +8,7 @@ PYTHON ?= python3
 
 RTL := rtl/slot_sequencer.sv
 
-<<<<<<< HEAD
-.PHONY: all rtl cosim gds picture rtl_check test clean signoff crossings review \
-	review-frame-10ua review-frame-out2-5ma review-startup-vddd-late review-startup-vdd-late review-rst-pulse \
-	review-ch1-from-zero review-clk-stopped-high review-clk-stopped-low review-power-down
-=======
-.PHONY: all rtl cosim gds picture rtl_check test clean signoff crossings crossing-frame review review-frame-10ua review-frame-out2-5ma
->>>>>>> main
+.PHONY: all rtl cosim gds picture rtl_check test clean signoff crossings crossing-frame review
 
 all: rtl cosim gds
 
@@ -75,35 +69,13 @@ signoff: all
 	signoff run signoff/modrail.toml
 
 # Review runs outside CI, recorded in doc/review-runs whatever their result
-review: review-frame-10ua review-frame-out2-5ma review-startup-vddd-late review-startup-vdd-late review-rst-pulse \
-	review-ch1-from-zero review-clk-stopped-high review-clk-stopped-low review-power-down
+REVIEW_RUNS := frame_10ua frame_out2_5ma startup_vddd_late startup_vdd_late rst_pulse \
+	ch1_from_zero clk_stopped_high clk_stopped_low power_down
 
-review-frame-10ua: all
-	bash scripts/review_run.sh frame_10ua
+review: $(addprefix review-,$(subst _,-,$(REVIEW_RUNS)))
 
-review-frame-out2-5ma: all
-	bash scripts/review_run.sh frame_out2_5ma
-
-review-startup-vddd-late: all
-	bash scripts/review_run.sh startup_vddd_late
-
-review-startup-vdd-late: all
-	bash scripts/review_run.sh startup_vdd_late
-
-review-rst-pulse: all
-	bash scripts/review_run.sh rst_pulse
-
-review-ch1-from-zero: all
-	bash scripts/review_run.sh ch1_from_zero
-
-review-clk-stopped-high: all
-	bash scripts/review_run.sh clk_stopped_high
-
-review-clk-stopped-low: all
-	bash scripts/review_run.sh clk_stopped_low
-
-review-power-down: all
-	bash scripts/review_run.sh power_down
+review-%: all
+	bash scripts/review_run.sh $(subst -,_,$*)
 
 clean:
 	rm -rf build
