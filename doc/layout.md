@@ -12,11 +12,12 @@ The core is built of rows, each with a routing channel above it. The resistors s
 |---|---|---|
 | 0 | resistors | rhigh load (4 segments of 72.5 um) and rppd load (20 segments of 76 um) |
 | 1 | NMOS | tap switches, equaliser, preset, NMOS bias devices |
-| 2 | NMOS | folding sinks, interdigitated in 5 units each, with a dummy at each end |
-| 3 | NMOS | NMOS input pair as ABBA with dummies, NMOS cascodes |
-| 4 | PMOS | tap switches, equaliser, preset, bias and cascode bias, PMOS tail, and the replica follower in a well of its own at VXM |
-| 5 | PMOS | top mirror with dummies, PMOS cascodes, replica pass device |
-| 6 | PMOS | PMOS input pair as ABBAABBA with dummies, in a well at TAILP |
+| 2 | NMOS | precharge select switches, the PB switch and the four precharge ground switches |
+| 3 | NMOS | folding sinks, interdigitated in 5 units each, with a dummy at each end |
+| 4 | NMOS | NMOS input pair as ABBA with dummies, NMOS cascodes |
+| 5 | PMOS | tap switches, equaliser, preset, bias and cascode bias, PMOS tail, and the replica follower in a well of its own at VXM |
+| 6 | PMOS | top mirror with dummies, PMOS cascodes, replica pass device |
+| 7 | PMOS | PMOS input pair as ABBAABBA with dummies, in a well at TAILP |
 
 A device named n times in the placement table is drawn as n equal units that each carry 1/n of its width and fingers, so every finger keeps the width and length of the schematic. A dummy has its gate, source and drain on its bulk, and LVS drops it. The resistors are drawn as straight PCell segments in series, which LVS merges. The extra contact heads add about 0.1 % to the rhigh half and 0.3 % to the rppd half.
 
@@ -41,7 +42,7 @@ scripts/rule_check.py measures two rules of the specification on the drawn GDS a
 
 Note that the LU.b reading is stricter than the kit's deck, which passes an N+ area as soon as any part of it is within reach. The reach is grown with a 256-sided polygon inside the 20 um circle, so a point up to about 2 nm inside the limit can be flagged, but none beyond it passes. The spacing is measured edge to edge, so a notch inside one wide shape counts as well.
 
-The planted fault tests/faults/short_tie_strips.patch draws each tie strip as a 1 um square at the left end of its row, and the latchup_reach row catches it.
+Two planted faults are [[fault]] entries of signoff/erramp.toml. tests/faults/short_tie_strips.patch draws each tie strip as a 1 um square at the left end of its row, and the latchup_reach row catches it. tests/faults/erramp_load_tenfold.patch draws the rhigh half of the gain-setting load ten times too long, and drawn_phase_margin catches it (22.7 deg at slow_cold and 1 mA in `signoff run signoff/erramp.toml --only faults` at commit 7833884).
 
 ## Results
 
@@ -60,4 +61,4 @@ The schematic with estimated wire loads gave a worst margin of 83.3, 73.2 and 89
 
 The frame bench of signoff/modrail.toml at typ (`signoff sim signoff/modrail.toml frame --corner typ`) also ran on the extracted core. It regulated all four channels with a worst DC error of -0.42 %, ripple of 10.0 mV and settling of 0.39 mV, against -0.41 %, 9.3 mV and 0.45 mV on the schematic. One fixed-seed mismatch sample gave -0.60 %, 10.4 mV and 0.31 mV. Each of these runs took about 13 minutes of wall time, while the same bench on the schematic (`--schematic --samples 0`, now without the estimated wire loads) took 526 s on the same shared machine and gave -0.42 %, 9.5 mV and 0.26 mV. The extraction therefore lengthens every frame-based bench by about half.
 
-The core measures 69.0 by 215.3 um (14,861 um2 in signoff's figure), with 47 devices drawn as 71 units, of which 8 are dummies. The extraction holds about 980 fF of wiring capacitance. EAO carries 42 fF (the schematic estimated 30 fF), and the amplifier inputs INR and INF carry 115 and 123 fF, of which 35 and 47 fF couple to TAILP. That difference of 12 fF between the two inputs has not yet been weighed against the equaliser's charge balance.
+The first drawn core measured 69.0 by 215.3 um (14,861 um2 in signoff's figure), with 47 devices drawn as 71 units, of which 8 are dummies, and its extraction held about 980 fF of wiring capacitance. With the nine precharge switches it measures 69.0 by 232.3 um (16,032 um2), with 56 devices in 80 units and 1066 fF of wiring (`signoff run signoff/erramp.toml -j 2` at commit c5c07e6). The figures for EAO and the inputs below are from the first core. EAO carries 42 fF (the schematic estimated 30 fF), and the amplifier inputs INR and INF carry 115 and 123 fF, of which 35 and 47 fF couple to TAILP. That difference of 12 fF between the two inputs has not yet been weighed against the equaliser's charge balance.
