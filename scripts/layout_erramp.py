@@ -3,7 +3,9 @@
 
 import os
 import re
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -55,7 +57,16 @@ LABEL_TYPE = 25
 def load_pcells():
     sys.path.insert(0, str(KIT / "python"))
     sys.path.insert(0, str(KIT / "python" / "pycell4klayout-api" / "source" / "python"))
-    import sg13g2_pycell_lib  # noqa: F401
+    # The kit's PCell library writes each preprocessed module as a fixed name in the
+    # temporary folder and removes it, so two builds at once (the planted faults) race;
+    # a private folder for the import keeps them apart.
+    shared_tmp = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="modrail-pcells-")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = shared_tmp
     if db.Library.library_by_name("SG13_dev") is None:
         sys.exit("layout: the SG13_dev PCell library did not load")
 
