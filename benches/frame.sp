@@ -4,7 +4,7 @@ modrail frame, 2 us slots, 1 mA loads
 .param slot_mode=0 iload=1m
 .param iload1={iload} iload2={iload} iload3={iload} iload4={iload}
 .include benches/include/frame_circuit.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames

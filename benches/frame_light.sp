@@ -4,7 +4,7 @@ modrail frame, 2 us slots, channel 1 at 1 mA and the others unloaded
 .param slot_mode=0 iload=1m
 .param iload1={iload} iload2=0 iload3=0 iload4=0
 .include benches/include/frame_circuit.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames
