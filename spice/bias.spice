@@ -15,8 +15,14 @@ xr1 NR VSS VSS rppd w=1u l=100u b=0
 * start-up
 * The core has a stable zero-current state at typ and slow_cold, so xs3 pulls
 * VGP down until xs2 sees the core current on VGN and turns it off again.
-* 0.5u/100u: 0.3 to 0.7 uA of pull-up, less than xs2 sinks at any corner
-xs1 S VSS VDD VDD sg13_hv_pmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* six 0.3u/10u in series, the W/L of 0.5u/100u: 0.3 to 0.72 uA of pull-up, less than
+* xs2 sinks at any corner. No device is longer than 10 um (see the level shifter).
+xs1_1 S1 VSS VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs1_2 S2 VSS S1 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs1_3 S3 VSS S2 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs1_4 S4 VSS S3 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs1_5 S5 VSS S4 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs1_6 S VSS S5 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 20u/4u: copy of xm1, sinks 2.5 uA once the core runs
 xs2 S VGN VSS VSS sg13_hv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * 1u/2u: tens of microamperes of kick, off below 20 mV on S
@@ -57,8 +63,9 @@ xi1n GA X VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1
 xka N GA NK VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 20u/4u: copy of xm1, 2.5 uA against at most 0.25 uA of pull-up
 xkb NK VGN VSS VSS sg13_hv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* 0.5u/20u: 50 to 220 nA from VDDD
-xpu N VSS VDDD VDDD sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* two 0.5u/10u in series: 49 to 190 nA from VDDD at the corners and crossings
+xpu1 N VSS NP VDDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpu2 NP VSS VDDD VDDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xbp BIAS_OK N VDDD VDDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbn BIAS_OK N VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -17,18 +17,27 @@ xmupb QB Q VDD VDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 xmforce QB ABSENT VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * VDDD detector
-* ABSENT is high while VDDD is below the NMOS threshold. The 0.3u/400u pull-up stack
-* draws under 0.1 uA while VDDD is up, which is the only static current of the block.
+* ABSENT is high while VDDD is below the NMOS threshold. The pull-up stack of eight
+* 0.3u/10u draws 0.2 to 0.55 uA while VDDD is up, which is the only static current of
+* the block. No device is longer than 10 um: at 20 um and more the kit's PSP model
+* drove the floating nodes of the stack to -13 V while VDD ramped, and one
+* mismatch sample of the frame bench stopped there with a time step too small.
 * The PRESENT feedback then snaps ABSENT to VDD, and the gate capacitor lifts it
 * while VDD ramps.
 xmsense ABSENT VDDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmweak1 WEAK1 VSS VDD VDD sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmweak2 WEAK2 VSS WEAK1 VDD sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmweak3 WEAK3 VSS WEAK2 VDD sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmweak4 ABSENT VSS WEAK3 VDD sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 0.3u/40u: under 1 uA, enough to beat leakage, so that xmsense wins at ss, -40 C,
-* VDD 3.6 V and VDDD 1.08 V with margin
-xmhold ABSENT PRESENT VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmweak1 WEAK1 VSS VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmweak2 WEAK2 VSS WEAK1 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmweak3 WEAK3 VSS WEAK2 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmweak4 WEAK4 VSS WEAK3 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmweak5 WEAK5 VSS WEAK4 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmweak6 WEAK6 VSS WEAK5 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmweak7 WEAK7 VSS WEAK6 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmweak8 ABSENT VSS WEAK7 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* two 0.3u/10u in series: twice the current of the 0.3u/40u they replace, enough to
+* beat leakage, and xmsense still wins at ss, -40 C, VDD 3.6 V and VDDD 1.08 V in
+* every mismatch sample of levelshift_absent
+xmhold1 ABSENT PRESENT HOLD1 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmhold2 HOLD1 PRESENT VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmpresp PRESENT ABSENT VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpresn PRESENT ABSENT VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 4u/4u gate: about 70 fF to VDD

@@ -28,7 +28,7 @@ let ib_ean_ua = i(vm3) * 1e6
 let ib_buf_ua = i(vm4) * 1e6
 let bias_ivdd_ua = i(vmb) * 1e6
 let bias_ivddd_ua = -i(vvddd) * 1e6
-let startup_ua = @n.xbias.xs1.nsg13_hv_pmos[ids] * 1e6
+let startup_ua = @n.xbias.xs1_6.nsg13_hv_pmos[ids] * 1e6
 let bias_ok_v = v(bias_ok)
 echo "ib_ref_ua = $&ib_ref_ua"
 echo "ib_eap_ua = $&ib_eap_ua"

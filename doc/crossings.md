@@ -230,6 +230,10 @@ The start-up pull-up (xs1) gives 0.28 uA at ss_3v0_hot against the 0.3 to 0.7 uA
 
 With VDDD up, a level shifter draws 0.107 uA from VDD at ss_3v6_cold, against the "under 0.1 uA" of the detector's sizing comment. The current is that of the 0.3u/400u pull-up stack, whose gates are at VSS. It runs in strong inversion, so its current follows mobility, which rises at -40 C, and VDD at 3.6 V. The ten level shifters draw 1.07 uA in all.
 
+### Devices no longer than 10 um (levelshift_absent, levelshift_tran, bias_dc, bias_startup)
+
+The figures of the two sections above are of the devices before every MOSFET was limited to 10 um of length (doc/notes/psp-long-channel.md). These four benches were run again on the new devices, by `signoff sim` at typ, slow_cold and fast_hot (benches/blocks/blocks.toml) and at each of the five crossings (benches/crossings/crossings.toml), with levelshift_absent also with five mismatch samples at ss_3v6_cold, before the change was committed; the other benches were not run again. Every run completed. With VDDD up a level shifter draws 0.22 uA at ss_3v0_hot to 0.54 uA at ss_3v6_cold from VDD, through its stack of eight 0.3u/10u devices, and 0.38 uA at typ. OUT stays below 19 mV during the ramp with VDDD absent, rises to VDD once VDDD is up in every mismatch sample, and falls 0.01 to 0.38 us after VDDD is removed. The start-up pull-up gives 0.30 uA at ss_3v0_hot to 0.72 uA at ss_3v6_cold, and the VDDD pull-up of BIAS_OK 49 nA at ss_3v6_cold and slow_cold to 189 nA at fast_hot. The bias settles in 10.15 to 10.37 us, and the propagation delays of levelshift_tran stay within 1.2 to 4.8 ns.
+
 ## Pass device headroom in the frame
 
 The design review (finding 7) asks for a crossing run of the frame at ss, 3.0 V and 105 C with the pass device's VSD less VDSAT printed on channel 4 at 5 mA, and for at least 50 mV there. Each figure below is the worst over the channel 4 slots of the run's whole frames after READY, taken from the switch closing to the switch opening.
