@@ -33,11 +33,12 @@ xmweak5 WEAK5 VSS WEAK4 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p p
 xmweak6 WEAK6 VSS WEAK5 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmweak7 WEAK7 VSS WEAK6 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmweak8 ABSENT VSS WEAK7 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* two 0.3u/10u in series: twice the current of the 0.3u/40u they replace, enough to
-* beat leakage, and xmsense still wins at ss, -40 C, VDD 3.6 V and VDDD 1.08 V in
-* every mismatch sample of levelshift_absent
-xmhold1 ABSENT PRESENT HOLD1 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmhold2 HOLD1 PRESENT VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3u/10u: four times the current of the 0.3u/40u it replaces, enough to beat
+* leakage, and xmsense still wins at ss, -40 C, VDD 3.6 V and VDDD 1.08 V in every
+* mismatch sample of levelshift_absent. One device, not a stack: the node between two
+* hold devices floated when PRESENT rose, was lifted 0.4 V above VDD through their
+* gates, and the startup bench stopped there with a time step too small.
+xmhold ABSENT PRESENT VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmpresp PRESENT ABSENT VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpresn PRESENT ABSENT VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 4u/4u gate: about 70 fF to VDD

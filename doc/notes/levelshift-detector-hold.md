@@ -11,3 +11,5 @@ The hold device only has to beat leakage, so it is now 0.3u/40u, under 1 uA. The
 ## Result
 
 levelshift_absent with five mismatch samples and levelshift_tran, each at typ, slow_cold, fast_hot, ss_3v0_hot, ff_3v0_hot and ss_3v6_cold (benches/crossings/crossings.toml): every run completed, OUT stayed below 22 mV with VDDD absent and rose to VDD once VDDD was up, and OUT fell 0.62 us after VDDD was removed at ss_3v6_cold. The propagation delays of levelshift_tran stayed within 1.2 to 4.8 ns, with rise and fall differing by at most 2.8 ns.
+
+Later the hold device became a single 0.3u/10u, because the kit's model misbehaves on longer channels and a node inside a stack of two floated (doc/notes/psp-long-channel.md).
