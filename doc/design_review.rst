@@ -81,7 +81,12 @@ target whose record is in doc/review-runs/.
        through co-simulation behind stdcell drivers, because the transistor-level sequencer
        ran at about 10 s of CPU a microsecond. The startup and quiescent benches do too,
        because the transistor-level sequencer stopped them with a time step too small.
-     - The CPU time of every bench at typ is in the README. The whole CI run is timed.
+     - The wall time of every bench at each corner in the sign-off run is in the README, and
+       .ci/run prints its own time. On a clean clone at 6bcca50 on 8 cores it took 39 min
+       48 s, of which the sign-off of signoff/modrail.toml took 38 minutes for 38 runs, against
+       the aim of about 30 minutes. The 18 frame runs (three corners, five mismatch samples at
+       each) take 590 to 681 s each on the extracted core; no planted fault reruns a frame
+       bench.
    * - 7
      - Headroom is worst at 105 C, where the mobility is half that at -40 C.
      - Moderate

@@ -43,37 +43,29 @@ RST_N low opens every output switch, parks PG and returns SEL1 and EQ to the hol
 
 ## Results
 
-Every figure below comes from the schematic, before the error amplifier was drawn, in the run of `signoff run signoff/modrail.toml` that .ci/run made on a clean clone at commit 7b70338, whose run folders held each bench's own figures. An earlier run at commit 65cbd8f, before the RST_N ramp of the frame benches was mended, gave the same figures to the digits quoted here. Per-channel figures are the worst of the four channels. Mismatch figures are the worst of five fixed-seed samples. A dash means the run gave no value. Rows that are not met stand in signoff/pending with their reasons.
+Every figure below comes from the run of `signoff run signoff/modrail.toml` that .ci/run made on a clean clone at commit 6bcca50, whose run folders hold each bench's own figures. Every bench of that configuration simulates the error amplifier as its drawn and extracted layout, and the other blocks as their schematics. Per-channel figures are the worst of the four channels. The mismatch column is the worst of five fixed-seed samples at each of the three corners, with the corner and sample named. A dash means that the specification states that row at the typical corner only, and "not run" that the row was not simulated with mismatch. The verdict of that run and the rows still open are at the end of this section.
 
-The error amplifier is now drawn, and every bench of signoff/modrail.toml simulates its extraction in place of its schematic and estimated wire loads. Only the loop bench and the frame bench at typ have been run that way so far (their figures are in doc/layout.md), so the figures below are still those of the schematic. The drawn core, its own sign-off configuration signoff/erramp.toml and its figures are described in doc/layout.md.
-
-| Row | Limit | typ | slow_cold | fast_hot | Mismatch, typ and slow_cold |
+| Row | Limit | typ | slow_cold | fast_hot | Mismatch, 5 samples at each corner |
 |---|---|---|---|---|---|
-| Channels regulated (frame) | 4 | 4 | 4 | - | 4 |
-| DC error, frame average | within ±2.5 % | -0.41 % | -0.36 % | - | -0.65 % |
-| Ripple, 2 us slots | 15 mV | 9.3 mV | 9.5 mV | - | 9.6 mV |
-| Settling 1.5 us after the slot opens | 3 mV | 0.45 mV | 0.50 mV | - | 0.50 mV |
-| Loop phase margin, 10 uA and 1 mA | 50 deg | 83.3 deg | 73.2 deg | 89.6 deg | not run |
-| Error amplifier DC gain (loop bench) | 48 to 54 dB | 50.5 to 51.7 dB | 52.0 to 53.5 dB | 49.2 to 49.9 dB | not run |
-| Start-up, bias within 1 % of final and every tap within 1 % of nominal, outside slot switching | 30 us | 39.2 us | - | - | not run |
-| READY less the last tap within 1 % | above 0 | -6.5 us | - | - | not run |
-| Line shift, VDD 3.0 to 3.6 V | 15 mV | 0.08 mV | 0.07 mV | 0.10 mV | not run |
-| Quiescent current, VDD and VDDD | 250 uA | 376.5 uA | not run | not run | not run |
-| Reference buffer phase margin | 50 deg | 82.9 deg | 87.0 deg | 73.6 deg | not run |
-| Ripple, 1 us slots (stretch) | 8 mV | 6.2 mV | 5.7 mV | - | not run |
-| Channels regulated, channel 1 at 1 mA and the others unloaded | 4 | 3 | not run | not run | not run |
+| Channels regulated (frame) | 4 | 4 | 4 | 4 | 4 |
+| DC error, frame average | within ±2.5 % | -0.40 % | -0.34 % | -0.45 % | -0.68 % (fast_hot, sample 4) |
+| Ripple, 2 us slots | 15 mV | 8.9 mV | 9.2 mV | 9.4 mV | 9.4 mV (fast_hot, sample 4) |
+| Settling, worst deviation from 1.5 us after the slot opens to its end | 3 mV | 1.83 mV | 1.41 mV | 2.10 mV | 2.12 mV (fast_hot, sample 2) |
+| Charge entering an output already above target in its slot | none | 0 pC | 0 pC | 0 pC | 0 pC |
+| Loop phase margin, 10 uA and 1 mA | 50 deg | 80.3 deg | 67.4 deg | 88.1 deg | not run |
+| Error amplifier DC gain (loop bench) | 48 to 54 dB | 50.4 to 51.6 dB | 51.8 to 53.3 dB | 49.1 to 49.8 dB | not run |
+| Start-up, bias and every tap within 1 % of nominal | 30 us | 10.05 us | 10.08 us | 10.01 us | not run |
+| READY less the last tap within 1 % | above 0 | 22.6 us | 23.8 us | 21.6 us | not run |
+| Line shift, VDD 3.0 to 3.6 V | 15 mV | 0.18 mV | 0.17 mV | 0.21 mV | not run |
+| Each output at VDD 3.0 and 3.6 V against its target | within ±2.5 % | 0.24 % | 0.28 % | 0.20 % | not run |
+| Quiescent current, VDD and VDDD, sequencer logic left out | 250 uA | 163.3 uA | - | - | not run |
+| Reference buffer phase margin | 50 deg | 81.8 deg | 85.6 deg | 72.7 deg | not run |
+| Ripple, 1 us slots (stretch) | 8 mV | 5.9 mV | 5.7 mV | 6.5 mV | not run |
+| Channels regulated, channel 1 at 1 mA and the others unloaded | 4 | 4 | - | - | not run |
 
-The frame runs at fast_hot gave no value because ngspice reported a time reversal in the Icarus co-simulation. The start-up figure was not met because the equaliser tied the 0.5 V tap to the divider of the still uncharged OUT1 during the hold, which pulled the taps 22 % low until slots began, and the start-up run at slow_cold stopped with a time step too small at 7.3 us.
+The quiescent figure holds the stdcell drivers of the co-simulated sequencer but not the VDDD current of its own logic, because every run of its stdcell transistors stopped with a time step too small; that item stays open (quiescent_logic). The erramp's own sign-off (signoff/erramp.toml: DRC, LVS, extraction, phase margin of the drawn core, the own rule check and two planted faults) passed in the same run of .ci/run, and its figures are in doc/layout.md. The crossing runs of the blocks are in doc/crossings.md, the review runs of the design review in doc/design_review.rst.
 
-Since that run the sequencer is co-simulated with Verilator, the feedback switches close with the output switch, and the start-up bench runs with KLU to more than a dozen slots after READY while the outputs charge from zero. Each tap is judged against its nominal voltage (0.5, 0.6, 0.75, 1.2 and 1.25 V). Every tap is switched into the amplifier in every slot and dips by up to 50 % in phase B while the outputs are still empty, so after READY a tap is judged only from 1 us after EQ rises to 250 ns before the next EQ rise, and it must be within 1 % of nominal there in every slot. A tap held low or still settling fails. Single runs of these benches, outside a sign-off run, gave the figures below.
-
-| Run | typ | slow_cold | fast_hot |
-|---|---|---|---|
-| startup settle_us (limit 30 us) | 10.06 us | 10.11 us | 10.02 us |
-| startup ready_margin_us (limit above 0) | 22.56 us | 23.77 us | 21.60 us |
-| frame regulated_channels, nominal | 4 | not run | 4 |
-
-The typ start-up run was made before KLU was added to the bench. The fast_hot frame run used the RTL of commit 12b9d86, before the reset and slot 1 changes. The quiescent current of the VDDD supply holds the stdcell drivers of the co-simulated sequencer but not its logic. The printed EAO excursion in the first 200 ns of phase C reads 0.51 to 0.80 V at typ against the 0.3 V that the design review asks for. The design review and its status are in doc/design_review.rst.
+That run ended SIGNOFF OPEN, which means that everything that failed is on the pending list: the six rows of the real-number model, the logic bench and the sequencer's flow, none of which is built yet. signoff/pending also lists the other parts not built yet (the model, the logic bench, the flow, their planted faults and the datasheet) and the project's own open items: the sequencer logic's VDDD current (quiescent_logic), the outputs rising when VDD falls with the outputs charged (power_down, review run), and two figures of the crossing runs (crossing_erramp_gain, crossing_vp_preset).
 
 ## Setting up and running
 
@@ -91,22 +83,25 @@ CI runs .ci/run, which does both and then `signoff run` on each configuration in
 
 ## Simulation cost
 
-Each bench runs on one thread. The times are the wall time of each run at typ in the sign-off run above, where eight runs shared the eight cores, so they are close to CPU time. The whole sign-off run took 25 minutes, and all of .ci/run 25 minutes.
+Each bench runs on one thread. The times are the wall time of each run in the sign-off run above (commit 6bcca50), where eight runs shared the eight cores; the erramp is simulated as its extraction. The modrail sign-off made 38 runs and took 38 minutes (2289 s for its spec check), and all of .ci/run took 39 min 48 s against the aim of about 30 minutes. The wall times of the 38 runs add up to 15483 s, or 32 minutes over eight cores, so the aim is not met even with perfect packing; the item stays open in signoff/pending (ci_time). Most of it is the 18 frame runs (three corners and five mismatch samples at each), which the specification asks for and which design review finding 5 keeps at seven whole frames after READY.
 
-| Bench | Simulated | Time at typ |
-|---|---|---|
-| frame | 84 us, sequencer co-simulated | 469 s |
-| frame_1us | 56 us, sequencer co-simulated | 384 s |
-| frame_light | 84 us, sequencer co-simulated | 474 s |
-| startup | 40 us, sequencer co-simulated | 53 s (66 us with KLU: 357 s at slow_cold, 372 s at fast_hot) |
-| quiescent | 52 us, sequencer co-simulated | 103 s |
-| loop | four AC sweeps a load | 10 s |
-| line | four DC sweeps | 14 s |
-| refbuf | one AC sweep | under 1 s |
+| Bench | Simulated | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| frame | 84 us, sequencer co-simulated | 660 s | 675 s | 671 s |
+| frame, five mismatch samples at each corner | as frame | 590 to 681 s over the three corners | | |
+| frame_1us | 56 us, sequencer co-simulated | 544 s | 560 s | 482 s |
+| frame_light | 84 us, sequencer co-simulated | 533 s | | |
+| startup | 66 us, sequencer co-simulated | 456 s | 444 s | 480 s |
+| quiescent | 66 us, sequencer co-simulated | 242 s | | |
+| loop | four AC sweeps at each load | 17 s | 21 s | 14 s |
+| line | four DC sweeps | 20 s | 27 s | 19 s |
+| refbuf | one AC sweep | 4 s | 5 s | 4 s |
 
-A whole run of signoff/erramp.toml (DRC, LVS, extraction, the loop bench at three corners, the rule check and the planted layout fault) took 79 s with `-j 2`.
+The frame benches use the KLU solver, which ran a frame at typ alone in 1292 s of CPU against 1421 s with the default solver, with the same figures, on a machine that was busier than in the sign-off run (doc/notes/frame-sequencer-simulation-time.md). The whole of signoff/erramp.toml (DRC, LVS, extraction, the loop bench at three corners, the rule check and the two planted faults) took about 70 s in the same run of .ci/run.
 
-The sequencer on the kit's stdcell transistors ran at about 10 s a simulated microsecond alone (benches/blocks/sequencer.sp), which is why the long benches co-simulate its RTL. The co-simulation now runs on Verilator. Run side by side at typ on a loaded machine, the frame bench took 552 s of CPU with Verilator and 557 s with Icarus, with the same figures.
+The sequencer on the kit's stdcell transistors ran at about 10 s a simulated microsecond alone (benches/blocks/sequencer.sp), which is why the long benches co-simulate its RTL through Verilator.
+
+Longer runs stay outside CI as make targets, with their results recorded: `make crossings` and `make crossing-frame` (doc/crossings.md) and `make review` (doc/review-runs/ and doc/design_review.rst).
 
 ## Files
 

@@ -46,7 +46,7 @@ Two planted faults are [[fault]] entries of signoff/erramp.toml. tests/faults/sh
 
 ## Results
 
-These come from `signoff run signoff/erramp.toml` in the run of .ci/run on a clean clone at commit c88f9d8 (SIGNOFF PASS). Each phase margin range spans the four channels.
+These come from `signoff run signoff/erramp.toml` in the run of .ci/run on a clean clone at commit 6bcca50 (SIGNOFF PASS), which gave the same figures as the run at commit c88f9d8. Each phase margin range spans the four channels.
 
 | Item | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -59,8 +59,8 @@ These come from `signoff run signoff/erramp.toml` in the run of .ci/run on a cle
 
 The planted faults were caught in the same run: short_tie_strips gave 22 LU.b violations and erramp_load_tenfold 22.7 deg at slow_cold and 1 mA. The figures before the precharge switches were added, in `signoff run signoff/erramp.toml -j 2` at an earlier commit, were 81.2 to 82.8, 68.4 to 71.4 and 88.6 to 89.9 deg at 1 mA.
 
-The schematic with estimated wire loads gave a worst margin of 83.3, 73.2 and 89.6 deg at the three corners, so the extraction costs about 2 deg at typ, 5 deg at slow_cold and 1 deg at fast_hot. The loop bench of signoff/modrail.toml at typ, now on the extracted core, gave the same margins as the typ column above.
+The schematic with estimated wire loads gave a worst margin of 83.3, 73.2 and 89.6 deg at the three corners (the sign-off run of .ci/run at commit 7b70338, before the core was drawn), so the extraction costs about 3 deg at typ, 6 deg at slow_cold and 1.5 deg at fast_hot. The loop bench of signoff/modrail.toml, which also simulates the extracted core, gave the same margins at all three corners in the same run of .ci/run as the table above (worst 80.3, 67.4 and 88.1 deg).
 
-The frame bench of signoff/modrail.toml at typ (`signoff sim signoff/modrail.toml frame --corner typ`) also ran on the extracted core. It regulated all four channels with a worst DC error of -0.42 %, ripple of 10.0 mV and settling of 0.39 mV, against -0.41 %, 9.3 mV and 0.45 mV on the schematic. One fixed-seed mismatch sample gave -0.60 %, 10.4 mV and 0.31 mV. Each of these runs took about 13 minutes of wall time, while the same bench on the schematic (`--schematic --samples 0`, now without the estimated wire loads) took 526 s on the same shared machine and gave -0.42 %, 9.5 mV and 0.26 mV. The extraction therefore lengthens every frame-based bench by about half.
+Every frame run of signoff/modrail.toml simulates the extracted core, and their figures at the three corners and with mismatch are in the README. In single runs at commit 886d387, before the precharge switches, the frame bench at typ took about 13 minutes of wall time on the extracted core and 526 s on the schematic without wire loads, on the same shared machine, with a worst DC error of -0.42 % on both: the extraction lengthens every frame-based bench by about half.
 
 The first drawn core measured 69.0 by 215.3 um (14,861 um2 in signoff's figure), with 47 devices drawn as 71 units, of which 8 are dummies, and its extraction held about 980 fF of wiring capacitance. With the nine precharge switches it measures 69.0 by 232.3 um (16,032 um2), with 56 devices in 80 units and 1066 fF of wiring (`signoff run signoff/erramp.toml -j 2` at commit c5c07e6). The figures for EAO and the inputs below are from the first core. EAO carries 42 fF (the schematic estimated 30 fF), and the amplifier inputs INR and INF carry 115 and 123 fF, of which 35 and 47 fF couple to TAILP. That difference of 12 fF between the two inputs has not yet been weighed against the equaliser's charge balance.
