@@ -33,7 +33,7 @@ xmweak5 WEAK5 VSS WEAK4 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p p
 xmweak6 WEAK6 VSS WEAK5 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmweak7 WEAK7 VSS WEAK6 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmweak8 ABSENT VSS WEAK7 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 0.3u/10u: four times the current of the 0.3u/40u it replaces, enough to beat
+* 0.3u/10u: four times the W/L of the 0.3u/40u it replaces, enough to beat
 * leakage, and xmsense still wins at ss, -40 C, VDD 3.6 V and VDDD 1.08 V in every
 * mismatch sample of levelshift_absent. One device, not a stack: the node between two
 * hold devices floated when PRESENT rose, was lifted 0.4 V above VDD through their

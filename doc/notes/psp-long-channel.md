@@ -24,6 +24,6 @@ The frame bench at slow_cold with three mismatch samples (`signoff sim signoff/m
 
 The hold device was first drawn as two 0.3u/10u in series. In the run of .ci/run on a clean clone at commit cfc3498 every frame run completed, but the startup bench at slow_cold stopped at 7.27 us with a time step too small, where the level shifters of SEL1 and EQ (both high in the hold) flip as VDDD passes about 0.79 V. The node between the two hold devices had floated when PRESENT rose at 6.6 us and was lifted through their gates to 2.55 V, 0.38 V above VDD.
 
-The deck of that run, cut at 9 us, was run with small changes: the VDDD ramp at 9.6, 9.8, 10.2 and 10.4 us, the VDD ramp at 9.9 us, and reltol at 5e-5 and 2e-4. With the two-device hold it stopped in two of eight runs (the deck as it was, and reltol 2e-4 at 6.58 us, as PRESENT rose). With a single 0.3u/10u hold device it completed all eight. The deck as it was also completed with the old level shifter, and with the old bias and the new level shifter, so one completed run of a changed circuit shows little on its own.
+The deck of that run was run cut at 7.6 us as it was, and cut at 9 us with small changes: the VDDD ramp at 9.6, 9.8, 10.2 and 10.4 us, the VDD ramp at 9.9 us, and reltol at 5e-5 and 2e-4. With the two-device hold it stopped in two of eight runs (the deck as it was, and reltol 2e-4 at 6.58 us, as PRESENT rose). With a single 0.3u/10u hold device it completed all eight. The deck as it was also completed with the old level shifter, and with the old bias and the new level shifter, so one completed run of a changed circuit shows little on its own.
 
-The hold device is therefore one 0.3u/10u, four times the current of the first 0.3u/40u. levelshift_absent and levelshift_tran at the three corners and the five crossings, and levelshift_absent with five mismatch samples at ss_3v6_cold, gave the figures of the section above to the digits printed. The whole startup bench at slow_cold (`signoff sim signoff/modrail.toml startup --corner slow_cold -j 1`, before the change was committed) then completed in 366 s, with the bias and every tap settled at 10.08 us and READY 23.8 us after the last tap.
+The hold device is therefore one 0.3u/10u, four times the W/L of the first 0.3u/40u (its current was not measured alone). levelshift_absent and levelshift_tran at the three corners and the five crossings, and levelshift_absent with five mismatch samples at ss_3v6_cold, gave the figures of the section above to the digits printed. The whole startup bench at slow_cold (`signoff sim signoff/modrail.toml startup --corner slow_cold -j 1`, before the change was committed) then completed in 366 s, with the bias and every tap settled at 10.08 us and READY 23.8 us after the last tap.
