@@ -84,7 +84,7 @@ target whose record is in doc/review-runs/.
      - The wall time of every bench at each corner in the sign-off run is in the README, and
        .ci/run prints its own time. On a clean clone at 6bcca50 on 8 cores it took 39 min
        48 s, of which the sign-off of signoff/modrail.toml took 38 minutes for 38 runs, against
-       the aim of about 30 minutes. The 18 frame runs (three corners, five mismatch samples at
+       the aim of about 30 minutes, and 43 min 7 s at f2bccf4. The 18 frame runs (three corners, five mismatch samples at
        each) take 590 to 681 s each on the extracted core; no planted fault reruns a frame
        bench.
    * - 7

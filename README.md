@@ -83,7 +83,7 @@ CI runs .ci/run, which does both and then `signoff run` on each configuration in
 
 ## Simulation cost
 
-Each bench runs on one thread. The times are the wall time of each run in the sign-off run above (commit 6bcca50), where eight runs shared the eight cores; the erramp is simulated as its extraction. The modrail sign-off made 38 runs and took 38 minutes (2289 s for its spec check), and all of .ci/run took 39 min 48 s against the aim of about 30 minutes. The wall times of the 38 runs add up to 15483 s, or 32 minutes over eight cores, so the aim is not met even with perfect packing; the item stays open in signoff/pending (ci_time). Most of it is the 18 frame runs (three corners and five mismatch samples at each), which the specification asks for and which design review finding 5 keeps at seven whole frames after READY.
+Each bench runs on one thread. The times are the wall time of each run in the sign-off run above (commit 6bcca50), where eight runs shared the eight cores; the erramp is simulated as its extraction. The modrail sign-off made 38 runs and took 38 minutes (2289 s for its spec check), and all of .ci/run took 39 min 48 s against the aim of about 30 minutes. The next run of .ci/run, at commit f2bccf4, which changed only documents, gave the same figures in 43 min 7 s. The wall times of the 38 runs add up to 15483 s, or 32 minutes over eight cores, so the aim is not met even with perfect packing; the item stays open in signoff/pending (ci_time). Most of it is the 18 frame runs (three corners and five mismatch samples at each), which the specification asks for and which design review finding 5 keeps at seven whole frames after READY.
 
 | Bench | Simulated | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
