@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 RTL := rtl/slot_sequencer.sv
 
-.PHONY: all rtl cosim gds picture rtl_check test clean signoff crossings crossing-frame review
+.PHONY: all rtl cosim gds picture rtl_check logic test clean signoff crossings crossing-frame review flow datasheet-plots
 
 all: rtl cosim gds
 
@@ -42,17 +42,22 @@ build/cosim/sequencer_cosim.so: $(RTL) benches/cosim/sequencer_cosim.v
 	cd build/cosim && ngspice -b vlnggen ../../benches/cosim/sequencer_cosim.v ../../$(RTL) >vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	@test -f $@ || { tail -20 build/cosim/vlnggen.log; echo "vlnggen wrote no $@" >&2; exit 1; }
 
-# Run the sequencer testbench on the RTL and on the synthesised netlist
+# Run the logic bench on the RTL and on the synthesised netlist
 STDCELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
+LOGIC_TB := rtl/model/modrail_model.sv benches/logic/logic_tb.sv
 rtl_check: build/rtl/slot_sequencer.json
 	mkdir -p build/rtl_tb
-	iverilog -g2012 -o build/rtl_tb/rtl.vvp -s slot_sequencer_tb $(RTL) benches/rtl/slot_sequencer_tb.sv
+	iverilog -g2012 -o build/rtl_tb/rtl.vvp -s logic_tb $(RTL) $(LOGIC_TB)
 	vvp -n build/rtl_tb/rtl.vvp | tee build/rtl_tb/rtl.log
-	grep -qx PASS build/rtl_tb/rtl.log
-	iverilog -g2012 -DFUNCTIONAL -o build/rtl_tb/netlist.vvp -s slot_sequencer_tb build/rtl/slot_sequencer.v \
-		$(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v benches/rtl/slot_sequencer_tb.sv
+	grep -qx 'logic.failures = 0' build/rtl_tb/rtl.log
+	iverilog -g2012 -DFUNCTIONAL -o build/rtl_tb/netlist.vvp -s logic_tb build/rtl/slot_sequencer.v \
+		$(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v $(LOGIC_TB)
 	vvp -n build/rtl_tb/netlist.vvp | tee build/rtl_tb/netlist.log
-	grep -qx PASS build/rtl_tb/netlist.log
+	grep -qx 'logic.failures = 0' build/rtl_tb/netlist.log
+
+# Run the logic bench and the reset test into build/logic
+logic: build/rtl/slot_sequencer.spice
+	bash scripts/logic_bench.sh
 
 # Draw the error amplifier from the kit's PCells
 build/gds/erramp.gds: scripts/layout_erramp.py spice/erramp.spice
@@ -64,6 +69,14 @@ picture: build/gds/erramp.gds
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Route the sequencer on the stock flow and time it at slow and fast
+flow: rtl
+	bash scripts/flow.sh build/flow
+
+# Draw the datasheet plots from the last sign-off run
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/modrail doc/datasheet
 
 signoff: all
 	signoff run signoff/modrail.toml

@@ -22,4 +22,5 @@ fi
 
 # Install the Python packages that the scripts and tests import
 python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest klayout
+python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
 echo "install: tools and Python packages present"

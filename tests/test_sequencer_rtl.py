@@ -8,12 +8,13 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.join(HERE, "..")
 RTL = os.path.join(ROOT, "rtl", "slot_sequencer.sv")
-BENCH = os.path.join(ROOT, "benches", "rtl", "slot_sequencer_tb.sv")
+MODEL = os.path.join(ROOT, "rtl", "model", "modrail_model.sv")
+BENCH = os.path.join(ROOT, "benches", "logic", "logic_tb.sv")
 
 
 def run_bench(rtl_path, tmp_path):
     image = tmp_path / "bench.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "slot_sequencer_tb", str(rtl_path), BENCH],
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "logic_tb", str(rtl_path), MODEL, BENCH],
                               capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
@@ -32,7 +33,7 @@ def mutant(tmp_path, old, new):
 def test_sequencer_passes(tmp_path):
     print("sequencer RTL against its testbench")
     lines = run_bench(RTL, tmp_path)
-    assert lines and "PASS" in lines, "\n".join(lines[-20:])
+    assert "logic.failures = 0" in lines, "\n".join(lines[-20:])
 
 
 @pytest.mark.parametrize("old, new", [
@@ -50,5 +51,5 @@ def test_sequencer_passes(tmp_path):
 def test_broken_sequencer_fails(tmp_path, old, new):
     print(f"mutated sequencer: {new.strip()[:60]}")
     lines = run_bench(mutant(tmp_path, old, new), tmp_path)
-    assert "PASS" not in lines
+    assert "logic.failures = 0" not in lines
     assert any(line.startswith("FAIL") for line in lines)

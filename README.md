@@ -111,7 +111,7 @@ Longer runs stay outside CI as make targets, with their results recorded: `make 
 | rtl/ | slot sequencer |
 | benches/ | sign-off decks, with block benches in benches/blocks/ |
 | benches/cosim/ | the RTL wrapper and stdcell drivers that the whole-macro benches co-simulate with Verilator |
-| benches/rtl/ | the sequencer's self-checking testbench, run by `make rtl_check` on the RTL and on the synthesised netlist |
+| benches/logic/ | the self-checking logic bench around the real-number model, run by `make rtl_check` on the RTL and on the synthesised netlist and by `make logic` with the reset test |
 | scripts/ | synthesis, netlist writer, waveform measurements, the erramp layout, its picture and the own rule check |
 | tests/ | pytest cases of the measurements and the rule check, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | sign-off configurations (the macro and the drawn erramp), the locked limits and the pending list |
