@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 RTL := rtl/slot_sequencer.sv
 
-.PHONY: all rtl cosim gds picture rtl_check logic test clean signoff crossings crossing-frame review flow datasheet-plots
+.PHONY: all rtl cosim gds picture rtl_check logic test clean signoff crossings crossing-frame review flow datasheet-plots model-records
 
 all: rtl cosim gds
 
@@ -89,6 +89,10 @@ review: $(addprefix review-,$(subst _,-,$(REVIEW_RUNS)))
 
 review-%: all
 	bash scripts/review_run.sh $(subst -,_,$*)
+
+# Model records too long for CI: charge-up from zero and 1,000 light-load frames
+model-records: all
+	bash scripts/model_records.sh
 
 clean:
 	rm -rf build

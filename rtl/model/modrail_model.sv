@@ -3,6 +3,8 @@
 `timescale 1ns / 1ps
 
 module modrail_model #(
+    // Defaults are round typical values. The model bench overrides each one with its fit.
+
     // supply and integration step
     parameter real VDD = 3.3,
     parameter real STEP_NS = 1.0,
@@ -66,6 +68,24 @@ module modrail_model #(
     // EAO level while EQ is high
     parameter real PRESET_V = 2.4,
 
+    // peak currents into an output as its switch closes and opens
+    parameter real KICK1_CLOSE_HIGH_A = 0.0,
+    parameter real KICK1_CLOSE_LOW_A = 0.0,
+    parameter real KICK1_OPEN_HIGH_A = 0.0,
+    parameter real KICK1_OPEN_LOW_A = 0.0,
+    parameter real KICK2_CLOSE_HIGH_A = 0.0,
+    parameter real KICK2_CLOSE_LOW_A = 0.0,
+    parameter real KICK2_OPEN_HIGH_A = 0.0,
+    parameter real KICK2_OPEN_LOW_A = 0.0,
+    parameter real KICK3_CLOSE_HIGH_A = 0.0,
+    parameter real KICK3_CLOSE_LOW_A = 0.0,
+    parameter real KICK3_OPEN_HIGH_A = 0.0,
+    parameter real KICK3_OPEN_LOW_A = 0.0,
+    parameter real KICK4_CLOSE_HIGH_A = 0.0,
+    parameter real KICK4_CLOSE_LOW_A = 0.0,
+    parameter real KICK4_OPEN_HIGH_A = 0.0,
+    parameter real KICK4_OPEN_LOW_A = 0.0,
+
     // hold capacitor voltages at time zero
     parameter real START1 = 0.0,
     parameter real START2 = 0.0,
@@ -105,6 +125,12 @@ module modrail_model #(
   real load[4];
   real cap_v[4];
   real pin_v[4];
+  real kick_close[4][2];
+  real kick_open[4][2];
+  real kick[4];
+  logic [3:0] was_on;
+  int  since_edge[4];
+  logic [3:0] closing;
 
   real eao_mid;
   real eao_half;
@@ -113,7 +139,6 @@ module modrail_model #(
   real input_weight[4];
   real sensed;
   real vp;
-  real fed;
   real eao_target;
   real step_v;
   real error_v;
@@ -167,6 +192,13 @@ module modrail_model #(
     switch_ohm = '{SWITCH1_OHM, SWITCH2_OHM, SWITCH3_OHM, SWITCH4_OHM};
     gain = '{GAIN1, GAIN2, GAIN3, GAIN4};
     offset = '{OFFSET1, OFFSET2, OFFSET3, OFFSET4};
+    kick_close = '{'{KICK1_CLOSE_HIGH_A, KICK1_CLOSE_LOW_A}, '{KICK2_CLOSE_HIGH_A, KICK2_CLOSE_LOW_A},
+                   '{KICK3_CLOSE_HIGH_A, KICK3_CLOSE_LOW_A}, '{KICK4_CLOSE_HIGH_A, KICK4_CLOSE_LOW_A}};
+    kick_open = '{'{KICK1_OPEN_HIGH_A, KICK1_OPEN_LOW_A}, '{KICK2_OPEN_HIGH_A, KICK2_OPEN_LOW_A},
+                  '{KICK3_OPEN_HIGH_A, KICK3_OPEN_LOW_A}, '{KICK4_OPEN_HIGH_A, KICK4_OPEN_LOW_A}};
+    was_on = '0;
+    closing = '0;
+    since_edge = '{2, 2, 2, 2};
     cap_v = '{START1, START2, START3, START4};
     pin_v = '{START1, START2, START3, START4};
     eao_mid = 0.5 * (EAO_HIGH + EAO_LOW);
@@ -217,6 +249,23 @@ module modrail_model #(
       pass_current = 0.0;
     end
 
+    // Show the switch edges' current peaks on the pins
+    // The gate edges push sub-nanosecond spikes of about 1 pC through the ESR. The pin shows
+    // each peak for one step, and the cap is left without their charge.
+    foreach (kick[channel]) begin
+      if (on[channel] != was_on[channel]) begin
+        since_edge[channel] = 0;
+        closing[channel] = on[channel];
+      end else if (since_edge[channel] < 2) begin
+        since_edge[channel]++;
+      end
+      was_on[channel] = on[channel];
+      if (since_edge[channel] < 2)
+        kick[channel] = closing[channel] ? kick_close[channel][since_edge[channel]] : kick_open[channel][since_edge[channel]];
+      else
+        kick[channel] = 0.0;
+    end
+
     // Charge each hold capacitor through its ESR
     foreach (cap_v[channel]) begin
       current_in = (channel == served) ? pass_current : 0.0;
@@ -224,7 +273,7 @@ module modrail_model #(
       if (eq) drawn = drawn + pin_v[channel] / PRECHARGE_OHM;
       cap_current = current_in - drawn;
       cap_v[channel] = cap_v[channel] + cap_current * STEP_S / HOLD_F;
-      pin_v[channel] = cap_v[channel] + cap_current * ESR_OHM;
+      pin_v[channel] = cap_v[channel] + (cap_current + kick[channel]) * ESR_OHM;
     end
 
     out1 = pin_v[0];
