@@ -7,7 +7,8 @@ plan carries every fix. The first whole macro was then read again block by block
 typical frame and light-load runs simulated again (findings 10 to 20, numbered as in that
 review). Findings 21 to 23 came from a second reading of the plan and from the frame_light
 bench while the first macro was built. The changes to the plan that followed were read by
-a reader with no part in them (findings 24 to 26, at the end).
+a reader with no part in them (findings 24 to 26). Finding 27 came from the reset test of
+the logic bench, at the end.
 
 The last column says which test or run covers the finding, and whether it has been run.
 Every figure names its bench, corner and commit, and whether the error amplifier was
@@ -291,3 +292,38 @@ co-simulated sequencer, VDDD absent while VDD falls, or power-down away from typ
        row of the specification broke. A discharge of PB, INR and INF in phase A would
        bound the start of phase B.
      - The reader's run only. The review run ch1_from_zero (finding 4) charges OUT1 from zero with the other channels at 1 mA and finds them regulated.
+
+Reset test of the sequencer
+---------------------------
+
+The reset test in Icarus (benches/logic/reset_tb.sv, run by scripts/logic_bench.sh on the
+RTL and on the synthesised gate netlist) powers the sequencer up with every flop unknown.
+The plan does not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - 27
+     - Power-up with BIAS_OK already high and RST_N as the only reset. Only BIAS_OK low
+       clears the hold flag, so that a warm reset skips the hold (finding 3). The flag
+       then stays unknown, and in the gate netlist all 11 outputs went unknown within two
+       clock periods of the release, in each of the three clock cases (33 unknown outputs).
+       The RTL run stayed known but never ended the hold.
+     - Moderate
+     - None in the RTL, which would repeat the hold on every warm reset. BIAS_OK is low
+       during every power-up. With VDD absent the VDDD pull-up holds it low, and with VDD
+       up first it follows VDDD only through an inverter of sg13_hv devices, whose
+       threshold lies above the supply at which the stdcell flops work. The datasheet
+       states that BIAS_OK low is the power-on reset.
+     - The counted reset test (logic.reset_unknowns) starts every case from BIAS_OK low and
+       adds a warm reset on RST_N alone: 0 unknown outputs on the RTL and the netlist
+       (scripts/logic_bench.sh at b3beeae). The case above
+       stays in tests/test_logic_bench.py as a listed miss, and in the pending list
+       (reset_without_power_on). A run of the bias block with VDDD ramped after VDD, at
+       the supply where the flops start to work, has not been made.
