@@ -109,27 +109,25 @@ def fit_blocks(run_dir, header, netlist, vdd):
                       + ["i(vdivider)", "i(vprecharge)"])
     dividers = model_fit.fit_dividers(operating)
     columns = ["v-sweep", "xcore.eao", "xcore.xpass.vp", "xcore.xpass.pg"]
-    coarse, fine = [], []
+    sweeps = []
     for channel in range(1, 5):
-        names = columns + [f"i(vout{channel})", f"fb_amp{channel}"]
-        for store, name in ((coarse, "sweep"), (fine, "fine")):
-            data = table(f"{name}_{channel}", names, 20)
-            data["fb_amp"] = data[f"fb_amp{channel}"]
-            store.append(data)
+        data = table(f"sweep_{channel}", columns + [f"i(vout{channel})", f"fb_amp{channel}"], 20)
+        data["fb_amp"] = data[f"fb_amp{channel}"]
+        sweeps.append(data)
 
-    low, high = model_fit.amplifier_range(coarse)
+    low, high = model_fit.amplifier_range(sweeps)
     amplifier = {"low": low, "high": high, "gains": [], "offsets": []}
     for channel in range(1, 5):
-        fit = model_fit.fit_amplifier(fine[channel - 1], dividers["taps"][channel - 1], low, high)
+        fit = model_fit.fit_amplifier(sweeps[channel - 1], dividers["taps"][channel - 1], low, high)
         amplifier["gains"].append(fit["gain"])
         amplifier["offsets"].append(fit["offset"])
 
-    eao, vsd, current = model_fit.pass_points(list(zip(coarse, fine)), vdd, dividers["divider_ohm"])
+    eao, vsd, current = model_fit.pass_points([[sweep] for sweep in sweeps], vdd, dividers["divider_ohm"])
     pass_fit, rms = model_fit.fit_pass(eao, vsd, current)
     if rms > 0.5:
         raise BenchError(f"the pass law fits the pass stage sweeps with {rms:.2f} rms in log current")
-    switches = [model_fit.switch_resistance(coarse[c - 1], c, dividers["divider_ohm"], vdd) for c in range(1, 5)]
-    injections = [model_fit.injection_for(fine[c - 1], c, dividers["divider_ohm"], 1e-3) for c in range(1, 5)]
+    switches = [model_fit.switch_resistance(sweeps[c - 1], c, dividers["divider_ohm"], vdd) for c in range(1, 5)]
+    injections = [model_fit.injection_for(sweeps[c - 1], c, dividers["divider_ohm"], 1e-3) for c in range(1, 5)]
 
     parameters = "\n".join(f".param inject{c}={value:.9g}" for c, value in enumerate(injections, start=1))
     run_spice(run_dir, write_deck(run_dir, "amplifier_ac.sp", header, netlist, parameters))
@@ -233,12 +231,14 @@ def main(argv=None):
         run_model(run_dir, frame_image, os.path.join(run_dir, "model_frame.txt"), FRAME_STOP_US, 1.0)
         model_frame = frame_measure.measure(model_table(os.path.join(run_dir, "model_frame.txt")))
 
+        for value in model_frame["ripple_mv"]:
+            print(f"model_ripple_mv = {value:.6g}")
+        for value in model_frame["end_of_slot_v"]:
+            print(f"model_end_of_slot_v = {value:.6g}")
+
         charge_image = compile_model(run_dir, "model_chargeup", 0.0, step_ns=CHARGE_STEP_NS)
         run_model(run_dir, charge_image, os.path.join(run_dir, "model_chargeup.txt"), CHARGE_STOP_US, 100.0)
         charge = chargeup_times(model_table(os.path.join(run_dir, "model_chargeup.txt")))
-
-        for value in model_frame["ripple_mv"]:
-            print(f"model_ripple_mv = {value:.6g}")
         for value in charge:
             print(f"chargeup_us = {1e6 * value:.6g}")
         if args.no_frame:

@@ -78,7 +78,7 @@ def fit_dividers(operating):
 # Error amplifier
 
 def amplifier_range(sweeps):
-    """Lowest and highest EAO over the coarse sweeps of every channel."""
+    """Lowest and highest EAO over the sweeps of every channel."""
     low = min(float(np.min(table["xcore.eao"])) for table in sweeps)
     high = max(float(np.max(table["xcore.eao"])) for table in sweeps)
     if high - low < 1.0:

@@ -45,9 +45,21 @@ set vlogic = "$&logic_high"
 op
 wrdata operating v(xcore.t050) v(xcore.t060) v(xcore.t075) v(xcore.t125) v(fb_div1) v(fb_div2) v(fb_div3) v(fb_div4)
 + i(vdivider) i(vprecharge)
+
+* centre each channel's sweep where its feedback meets its tap
+let low1 = v(xcore.t050) - v(fb_div1) - 30m
+let low2 = v(xcore.t060) - v(fb_div2) - 30m
+let low3 = v(xcore.t075) - v(fb_div3) - 30m
+let low4 = v(xcore.t125) - v(fb_div4) - 30m
+set lows = ( $&low1 $&low2 $&low3 $&low4 )
+let high1 = low1 + 60m
+let high2 = low2 + 60m
+let high3 = low3 + 60m
+let high4 = low4 + 60m
+set highs = ( $&high1 $&high2 $&high3 $&high4 )
 destroy all
 
-* sweep each channel's feedback offset in phase C, coarsely and then near balance
+* sweep each channel's feedback offset in phase C, finely enough for the linear range
 foreach channel 1 2 3 4
   foreach other 1 2 3 4
     alter vsel$other dc = 0
@@ -55,11 +67,8 @@ foreach channel 1 2 3 4
   end
   alter vsel$channel dc = $vlogic
   alter von$channel dc = $vlogic
-  dc vinject$channel -30m 30m 0.5m
+  dc vinject$channel $lows[$channel] $highs[$channel] 0.05m
   wrdata sweep_$channel v(xcore.eao) i(vout$channel) v(xcore.xpass.vp) v(xcore.xpass.pg) v(fb_amp$channel)
-  destroy all
-  dc vinject$channel -6m 6m 0.05m
-  wrdata fine_$channel v(xcore.eao) i(vout$channel) v(xcore.xpass.vp) v(xcore.xpass.pg) v(fb_amp$channel)
   destroy all
 end
 .endc
