@@ -111,7 +111,7 @@ def fit_blocks(run_dir, header, netlist, vdd):
     columns = ["v-sweep", "xcore.eao", "xcore.xpass.vp", "xcore.xpass.pg"]
     sweeps = []
     for channel in range(1, 5):
-        data = table(f"sweep_{channel}", columns + [f"i(vout{channel})", f"fb_amp{channel}"], 20)
+        data = table(f"sweep_{channel}", columns + [f"i(vout{channel})", f"fb_amp{channel}", f"out{channel}"], 20)
         data["fb_amp"] = data[f"fb_amp{channel}"]
         sweeps.append(data)
 
@@ -122,7 +122,10 @@ def fit_blocks(run_dir, header, netlist, vdd):
         amplifier["gains"].append(fit["gain"])
         amplifier["offsets"].append(fit["offset"])
 
-    eao, vsd, current = model_fit.pass_points([[sweep] for sweep in sweeps], vdd, dividers["divider_ohm"])
+    charge = table("charge_1", columns + ["i(vout1)", "fb_amp1", "out1"], 20)
+    groups = [[sweep] for sweep in sweeps]
+    groups[0].append(charge)
+    eao, vsd, current = model_fit.pass_points(groups, vdd, dividers["divider_ohm"])
     pass_fit, rms = model_fit.fit_pass(eao, vsd, current)
     if rms > 0.5:
         raise BenchError(f"the pass law fits the pass stage sweeps with {rms:.2f} rms in log current")

@@ -2,8 +2,13 @@
 """Slot loop model parameters from block simulations"""
 
 import math
+import os
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waveform import WaveformError, read_columns  # noqa: E402
 
 TARGETS = (1.0, 1.2, 1.5, 2.5)
 TAP_NAMES = ("xcore.t050", "xcore.t060", "xcore.t075", "xcore.t125")
@@ -20,39 +25,9 @@ class FitError(Exception):
 def load_columns(path, required, least_rows=1):
     """Read a wrdata table into {name: array}, with every value finite."""
     try:
-        with open(path) as handle:
-            lines = [line for line in handle if line.strip()]
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error.strerror}") from error
-    if len(lines) < 1 + least_rows:
-        raise FitError(f"{path} holds {max(len(lines) - 1, 0)} rows, {least_rows} needed")
-    names = [normalise(name) for name in lines[0].split()]
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise FitError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise FitError(f"{path}:{number}: {error}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise FitError(f"{path}:{number}: value is not finite")
-        rows.append(values)
-    data = np.array(rows)
-    table = {name: data[:, index] for index, name in enumerate(names)}
-    missing = [name for name in required if name not in table]
-    if missing:
-        raise FitError(f"{path} lacks {', '.join(missing)}")
-    return table
-
-
-def normalise(name):
-    """Turn 'v(xcore.eao)' into 'xcore.eao' and 'i(vout1)' into 'i(vout1)'."""
-    name = name.strip().lower()
-    if name.startswith("v(") and name.endswith(")"):
-        name = name[2:-1]
-    return name
+        return read_columns(path, required, least_rows)
+    except WaveformError as error:
+        raise FitError(str(error)) from error
 
 
 # Taps and dividers
@@ -202,11 +177,15 @@ def pass_current(parameters, eao, vsd):
 
 
 def pass_points(tables, vdd, divider_ohm):
-    """(EAO, VSD, pass current) of every channel's sweeps, above the floor."""
+    """(EAO, VSD, pass current) of every channel's sweeps, above the floor.
+
+    The divider's own current is added back from the held output voltage.
+    """
     eao, vsd, current = [], [], []
     for channel, channel_tables in enumerate(tables):
         for table in channel_tables:
-            ipass = table[f"i(vout{channel + 1})"] + TARGETS[channel] / divider_ohm
+            held = table.get(f"out{channel + 1}", TARGETS[channel])
+            ipass = table[f"i(vout{channel + 1})"] + held / divider_ohm
             keep = ipass > PASS_FLOOR_A
             eao.append(table["xcore.eao"][keep])
             vsd.append(vdd - table["xcore.xpass.vp"][keep])

@@ -15,13 +15,21 @@ def load_table(path, required):
     Every name in required must be present, every value a finite number,
     and time must rise strictly.
     """
+    table = read_columns(path, required, least_rows=2)
+    if np.any(np.diff(table["time"]) <= 0):
+        raise WaveformError(f"{path}: time does not rise strictly")
+    return table
+
+
+def read_columns(path, required, least_rows=1):
+    """Read a wrdata table into {name: array}, with every value finite."""
     try:
         with open(path) as handle:
             lines = [line for line in handle if line.strip()]
     except OSError as error:
         raise WaveformError(f"cannot read {path}: {error.strerror}") from error
-    if len(lines) < 3:
-        raise WaveformError(f"{path} holds no waveform")
+    if len(lines) < 1 + least_rows:
+        raise WaveformError(f"{path} holds {max(len(lines) - 1, 0)} rows, {least_rows} needed")
 
     names = [normalise(name) for name in lines[0].split()]
     rows = []
@@ -42,8 +50,6 @@ def load_table(path, required):
     missing = [name for name in required if name not in table]
     if missing:
         raise WaveformError(f"{path} lacks {', '.join(missing)}")
-    if np.any(np.diff(table["time"]) <= 0):
-        raise WaveformError(f"{path}: time does not rise strictly")
     return table
 
 

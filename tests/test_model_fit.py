@@ -269,3 +269,16 @@ def test_kicks_fail_on_short_run():
     print("kick run that stops before the last opening")
     with pytest.raises(model_fit.FitError):
         model_fit.fit_kicks(kick_table(6e-3, -3e-3, end=7.5e-6))
+
+
+def test_pass_points_add_back_the_divider_at_the_held_voltage():
+    print("pass points of channel 1 held at 0.2 V and channel 2 at target")
+    eao = np.linspace(1.5, 2.5, 11)
+    held_low = {"i(vout1)": np.full(11, 5e-3) - 0.2 / 400e3, "out1": np.full(11, 0.2),
+                "xcore.eao": eao, "xcore.xpass.vp": np.full(11, 0.3)}
+    target = {"i(vout2)": np.full(11, 2e-3) - 1.2 / 400e3, "xcore.eao": eao, "xcore.xpass.vp": np.full(11, 1.3)}
+    points_eao, vsd, current = model_fit.pass_points([[held_low], [target]], 3.3, 400e3)
+    assert current[:11] == pytest.approx(np.full(11, 5e-3), rel=1e-9)
+    assert current[11:] == pytest.approx(np.full(11, 2e-3), rel=1e-9)
+    assert vsd[:11] == pytest.approx(np.full(11, 3.0))
+    assert vsd[11:] == pytest.approx(np.full(11, 2.0))

@@ -69,7 +69,20 @@ foreach channel 1 2 3 4
   alter von$channel dc = $vlogic
   dc vinject$channel $lows[$channel] $highs[$channel] 0.05m
   wrdata sweep_$channel v(xcore.eao) i(vout$channel) v(xcore.xpass.vp) v(xcore.xpass.pg) v(fb_amp$channel)
++ v(out$channel)
   destroy all
 end
+
+* sweep channel 1 again with its output at 0.2 V, as in a charge-up from zero
+* The offset brings the feedback input back to the tap, so the amplifier stays in its range.
+foreach other 2 3 4
+  alter vsel$other dc = 0
+  alter von$other dc = 0
+end
+alter vsel1 dc = $vlogic
+alter von1 dc = $vlogic
+alter vout1 dc = 0.2
+dc vinject1 0.37 0.43 0.05m
+wrdata charge_1 v(xcore.eao) i(vout1) v(xcore.xpass.vp) v(xcore.xpass.pg) v(fb_amp1) v(out1)
 .endc
 .end
