@@ -65,8 +65,11 @@ target whose record is in doc/review-runs/.
      - Serious
      - During the hold the amplifier sees channel 1's taps with the equaliser closed, PG is
        parked and the pass current is limited.
-     - The first frames of the frame bench cover it at every corner. The model's charge-up
-       is not built yet. Review run ch1_from_zero (typ, extracted, 8d7551f): slot 1 opened after a 250 ns break with 125 ns of phase B and DRIVE 125 ns ahead of ON1; OUT1 reached 97.5 % of target 339 us after READY and 99 % at 346 us with 0.19 % overshoot, while the other outputs stayed within -0.70 and +0.26 %. At the level-shifted gates the equaliser gate fell 1.8 ns after the ON1 gate rose.
+     - The first frames of the frame bench cover it at every corner. Model records at each
+       corner (`make model-records`, extracted erramp, b9d7080), every output charged from
+       zero with 1 mA loads: within 1 % of target 441 to 1191 us after READY at typ, 633 to
+       1846 us at slow_cold and 289 to 775 us at fast_hot, with at most 0.14 % overshoot.
+       Review run ch1_from_zero (typ, extracted, 8d7551f): slot 1 opened after a 250 ns break with 125 ns of phase B and DRIVE 125 ns ahead of ON1; OUT1 reached 97.5 % of target 339 us after READY and 99 % at 346 us with 0.19 % overshoot, while the other outputs stayed within -0.70 and +0.26 %. At the level-shifted gates the equaliser gate fell 1.8 ns after the ON1 gate rose.
    * - 5
      - With fewer than six frames after READY a channel gaining 3 mV a frame passes every
        figure.
@@ -136,7 +139,10 @@ target whose record is in doc/review-runs/.
      - quiescent at typ (extracted, 0fa4758): 160.2 uA net, 199.3 uA raw, 39.1 uA stored,
        drift 0.05 to 0.72 mV over the window. The VDDD current of the sequencer's own logic
        is not in it, because every run of its stdcell transistors stopped with a time step
-       too small (doc/notes/transistor-sequencer-timestep.md). Open.
+       too small (doc/notes/transistor-sequencer-timestep.md). Open. Model records over
+       1,000 frames with channel 1 at 1 mA and the others unloaded (`make model-records`,
+       b9d7080): every unloaded output settles, with a drift below 0.00002 mV a frame over
+       the last 100 frames, at -0.69 to +5.79 mV from its target over the three corners.
    * - 12
      - The eao_excursion criterion of finding 1 failed a correct circuit, since EAO must
        swing 0.9 V to recharge OUT4 from its sag.

@@ -101,18 +101,20 @@ The frame benches use the KLU solver, which ran a frame at typ alone in 1292 s o
 
 The sequencer on the kit's stdcell transistors ran at about 10 s a simulated microsecond alone (benches/blocks/sequencer.sp), which is why the long benches co-simulate its RTL through Verilator.
 
-Longer runs stay outside CI as make targets, with their results recorded: `make crossings` and `make crossing-frame` (doc/crossings.md) and `make review` (doc/review-runs/ and doc/design_review.rst).
+Longer runs stay outside CI as make targets, with their results recorded: `make crossings` and `make crossing-frame` (doc/crossings.md), `make review` (doc/review-runs/ and doc/design_review.rst) and `make model-records` (doc/model-records/). `make logic` and `make flow` run the logic bench and the sequencer's flow on their own, and `make datasheet-plots` redraws the datasheet's plots from the last sign-off run in build/signoff/modrail.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | spice/ | block subcircuits and the top |
-| rtl/ | slot sequencer |
+| rtl/ | slot sequencer, and the real-number model of the slot loop in rtl/model/ |
 | benches/ | sign-off decks, with block benches in benches/blocks/ |
 | benches/cosim/ | the RTL wrapper and stdcell drivers that the whole-macro benches co-simulate with Verilator |
+| benches/model/ | the model bench's block decks, its transistor frame deck, the model's testbench and the configuration of its long records |
 | benches/logic/ | the self-checking logic bench around the real-number model, run by `make rtl_check` on the RTL and on the synthesised netlist and by `make logic` with the reset test |
-| scripts/ | synthesis, netlist writer, waveform measurements, the erramp layout, its picture and the own rule check |
+| scripts/ | synthesis, netlist writer, waveform measurements, the model bench and its fits, the logic bench and flow runners, the erramp layout, its picture, the own rule check and the datasheet plots |
+| flow/ | design configuration, constraints and timing scripts of the sequencer's stock OpenROAD flow |
 | tests/ | pytest cases of the measurements and the rule check, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | sign-off configurations (the macro and the drawn erramp), the locked limits and the pending list |
-| doc/ | design review, layout guide and picture, crossing runs of the blocks, and notes on design failures |
+| doc/ | datasheet and its plots, design review, layout guide and picture, crossing runs of the blocks, review runs, model records, and notes on design failures |
