@@ -20,9 +20,11 @@ rreference vref_src vref 1k
 xcore vdd vdd vdd vdd vdd vddd vddd 0 vref out1 out2 out3 out4 fb_amp1 fb_amp2 fb_amp3 fb_amp4 pre1 pre2 pre3 pre4 pregnd1 pregnd2 pregnd3 pregnd4
 + sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_core
 
-* dividers, with a series injection source between each divider and the amplifier
-* The amplifier input is a switch into a gate, so its impedance stays far above the
-* 100 kohm of the divider up to the crossover and voltage injection reads the loop gain.
+* dividers, with a series voltage source and a shunt current source at each break
+* Voltage injection alone reads T + Zdiv/Zamp: above a few MHz the gate capacitance behind
+* the amplifier input loads the 100 kohm divider and the read gain rose again to +8 dB.
+* One run with each source gives the loop gain free of that loading (Middlebrook's general
+* method in Tian's form): T = (Tv Ti - 1) / (Tv + Ti + 2).
 xdiv1 out1 fb_div1 pre1 pregnd1 0 divider
 xdiv2 out2 fb_div2 pre2 pregnd2 0 divider
 xdiv3 out3 fb_div3 pre3 pregnd3 0 divider
@@ -31,6 +33,10 @@ vinject1 fb_amp1 fb_div1 dc 0 ac 0
 vinject2 fb_amp2 fb_div2 dc 0 ac 0
 vinject3 fb_amp3 fb_div3 dc 0 ac 0
 vinject4 fb_amp4 fb_div4 dc 0 ac 0
+iinject1 0 fb_div1 dc 0 ac 0
+iinject2 0 fb_div2 dc 0 ac 0
+iinject3 0 fb_div3 dc 0 ac 0
+iinject4 0 fb_div4 dc 0 ac 0
 
 * hold capacitors and loads
 chold1 out1 esr1 1u
@@ -55,12 +61,22 @@ foreach channel 1 2 3 4
   alter vsel$channel dc = $vlogic
   alter von$channel dc = $vlogic
   alter vloadon$channel dc = 1
+  * Tv: voltage ratio across the series source
   alter vinject$channel acmag = 1
   ac dec 20 1m 1g
-  let loop_gain = -v(fb_div$channel) / v(fb_amp$channel)
+  let tv = -v(fb_div$channel) / v(fb_amp$channel)
   let amplifier_gain = v(xcore.eao) / v(fb_amp$channel)
-  wrdata loop_$channel loop_gain amplifier_gain
+  set vplot = "$curplot"
   alter vinject$channel acmag = 0
+  * Ti: current into the divider side over current into the amplifier side
+  alter iinject$channel acmag = 1
+  ac dec 20 1m 1g
+  let ti = (1 + i(vinject$channel)) / (-i(vinject$channel))
+  let tv = {$vplot}.tv
+  let amplifier_gain = {$vplot}.amplifier_gain
+  let loop_gain = (tv * ti - 1) / (tv + ti + 2)
+  wrdata loop_$channel loop_gain amplifier_gain
+  alter iinject$channel acmag = 0
 end
 .endc
 .end
