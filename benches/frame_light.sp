@@ -4,9 +4,7 @@ modrail frame, 2 us slots, channel 1 at 1 mA and the others unloaded
 .param slot_mode=0 iload=1m
 .param iload1={iload} iload2=0 iload3=0 iload4=0
 .include benches/include/frame_circuit.spice
-* reltol 1e-3: at typ the frame at 1e-3 matched 1e-4 within 0.04 mV on ripple and settling
-* and 0.001 % on DC error, in about half the time (doc/notes/frame-sequencer-simulation-time.md)
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,9 +1,7 @@
 modrail start-up from a 10 us supply ramp
 .include benches/cosim/sequencer_cosim.spice
 .include spice/modrail.spice
-* reltol 1e-3: at typ the frame at 1e-3 matched 1e-4 within 0.04 mV on ripple and settling
-* and 0.001 % on DC error, in about half the time (doc/notes/frame-sequencer-simulation-time.md)
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-4 klu
 
 * supplies ramped together in 10 us behind their source resistance
 vsupply vdd_src 0 pwl(0 0 10u {vdd})

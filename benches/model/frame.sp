@@ -4,9 +4,7 @@ modrail model comparison frame, 2 us slots, 1 mA loads
 .param slot_mode=0 iload=1m
 .param iload1={iload} iload2={iload} iload3={iload} iload4={iload}
 .include $ROOT/benches/include/frame_circuit.spice
-* reltol 1e-3: at typ the frame at 1e-3 matched 1e-4 within 0.04 mV on ripple and settling
-* and 0.001 % on DC error, in about half the time (doc/notes/frame-sequencer-simulation-time.md)
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames
