@@ -43,29 +43,11 @@ RST_N low opens every output switch, parks PG and returns SEL1 and EQ to the hol
 
 ## Results
 
-Every figure below comes from the run of `signoff run signoff/modrail.toml` that .ci/run made on a clean clone at commit 6bcca50, whose run folders hold each bench's own figures. Every bench of that configuration simulates the error amplifier as its drawn and extracted layout, and the other blocks as their schematics. Per-channel figures are the worst of the four channels. The mismatch column is the worst of five fixed-seed samples at each of the three corners, with the corner and sample named. A dash means that the specification states that row at the typical corner only, and "not run" that the row was not simulated with mismatch. The verdict of that run and the rows still open are at the end of this section.
+The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum over the corners, the mismatch worst case, its run and whether it came from the transistors with the drawn and extracted error amplifier, from the model, from a logic simulation or from the routed netlist. Its figures come from the run of .ci/run on a clean clone at commit 7043861, whose two sign-offs (signoff/erramp.toml and signoff/modrail.toml) both ended SIGNOFF PASS, and, for the loop bench alone, from the run at commit c45b55d, where the loop bench first read the loop gain with a voltage and a current injection. In that later run the frame bench at slow_cold stopped at the start with the looser simulator tolerance tried there, so its sign-off of modrail failed, and the benches are back at the tolerance of 7043861 (doc/notes/frame-sequencer-simulation-time.md).
 
-| Row | Limit | typ | slow_cold | fast_hot | Mismatch, 5 samples at each corner |
-|---|---|---|---|---|---|
-| Channels regulated (frame) | 4 | 4 | 4 | 4 | 4 |
-| DC error, frame average | within ±2.5 % | -0.40 % | -0.34 % | -0.45 % | -0.68 % (fast_hot, sample 4) |
-| Ripple, 2 us slots | 15 mV | 8.9 mV | 9.2 mV | 9.4 mV | 9.4 mV (fast_hot, sample 4) |
-| Settling, worst deviation from 1.5 us after the slot opens to its end | 3 mV | 1.83 mV | 1.41 mV | 2.10 mV | 2.12 mV (fast_hot, sample 2) |
-| Charge entering an output already above target in its slot | none | 0 pC | 0 pC | 0 pC | 0 pC |
-| Loop phase margin, 10 uA and 1 mA | 50 deg | 80.3 deg | 67.4 deg | 88.1 deg | not run |
-| Error amplifier DC gain (loop bench) | 48 to 54 dB | 50.4 to 51.6 dB | 51.8 to 53.3 dB | 49.1 to 49.8 dB | not run |
-| Start-up, bias and every tap within 1 % of nominal | 30 us | 10.05 us | 10.08 us | 10.01 us | not run |
-| READY less the last tap within 1 % | above 0 | 22.6 us | 23.8 us | 21.6 us | not run |
-| Line shift, VDD 3.0 to 3.6 V | 15 mV | 0.18 mV | 0.17 mV | 0.21 mV | not run |
-| Each output at VDD 3.0 and 3.6 V against its target | within ±2.5 % | 0.24 % | 0.28 % | 0.20 % | not run |
-| Quiescent current, VDD and VDDD, sequencer logic left out | 250 uA | 163.3 uA | - | - | not run |
-| Reference buffer phase margin | 50 deg | 81.8 deg | 85.6 deg | 72.7 deg | not run |
-| Ripple, 1 us slots (stretch) | 8 mV | 5.9 mV | 5.7 mV | 6.5 mV | not run |
-| Channels regulated, channel 1 at 1 mA and the others unloaded | 4 | 4 | - | - | not run |
+Every planted fault was caught in both runs: three in signoff/modrail.toml (the reference buffer's Miller capacitor cut to a quarter, a sequencer that drives the pass device in its hold, and one divider unit drawn 10 um too long, which moves the model's fitted feedback factor and is caught by the line band row) and two in signoff/erramp.toml (short tie strips and a tenfold load resistor in the drawn core).
 
-The quiescent figure holds the stdcell drivers of the co-simulated sequencer but not the VDDD current of its own logic, because every run of its stdcell transistors stopped with a time step too small; that item stays open (quiescent_logic). The erramp's own sign-off (signoff/erramp.toml: DRC, LVS, extraction, phase margin of the drawn core, the own rule check and two planted faults) passed in the same run of .ci/run, and its figures are in doc/layout.md. The crossing runs of the blocks are in doc/crossings.md, the review runs of the design review in doc/design_review.rst.
-
-That run ended SIGNOFF OPEN, which means that everything that failed is on the pending list: the six rows of the real-number model, the logic bench and the sequencer's flow, none of which is built yet. signoff/pending also lists the other parts not built yet (the model, the logic bench, the flow, their planted faults and the datasheet) and the project's own open items: the sequencer logic's VDDD current (quiescent_logic), the outputs rising when VDD falls with the outputs charged (power_down, review run), and two figures of the crossing runs (crossing_erramp_gain, crossing_vp_preset).
+signoff/pending, which CI prints, lists what is still open: the sequencer logic's VDDD current left out of the quiescent figure (quiescent_logic), the outputs rising when VDD falls with the outputs charged (power_down), a power-up with RST_N as the only reset (reset_without_power_on), two figures of the crossing runs (crossing_erramp_gain, crossing_vp_preset) and the run time of CI (ci_time).
 
 ## Setting up and running
 
@@ -83,21 +65,24 @@ CI runs .ci/run, which does both and then `signoff run` on each configuration in
 
 ## Simulation cost
 
-Each bench runs on one thread. The times are the wall time of each run in the sign-off run above (commit 6bcca50), where eight runs shared the eight cores; the erramp is simulated as its extraction. The modrail sign-off made 38 runs and took 38 minutes (2289 s for its spec check), and all of .ci/run took 39 min 48 s against the aim of about 30 minutes. The next run of .ci/run, at commit f2bccf4, which changed only documents, gave the same figures in 43 min 7 s. The wall times of the 38 runs add up to 15483 s, or 32 minutes over eight cores, so the aim is not met even with perfect packing; the item stays open in signoff/pending (ci_time). Most of it is the 18 frame runs (three corners and five mismatch samples at each), which the specification asks for and which design review finding 5 keeps at seven whole frames after READY.
+Each bench runs on one thread. The times below are the wall time of each run in the sign-off run at commit 7043861, where eight runs shared the machine's eight cores and the erramp is simulated as its extraction. The modrail sign-off took 97 minutes (5837 s for its spec check) and all of .ci/run took 107 min 0 s, against the aim of about 30 minutes. On an earlier machine the same benches ran in about half the time (39 min 48 s for .ci/run at commit 6bcca50). The transistor runs add up to about 40,000 s, 84 minutes over eight cores, so the aim is not met even with perfect packing, and the item stays open in signoff/pending (ci_time) with three recorded attempts. Most of it is the 18 frame runs (three corners and five mismatch samples at each), which the specification asks for and which design review finding 5 keeps at seven whole frames after READY.
 
 | Bench | Simulated | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| frame | 84 us, sequencer co-simulated | 660 s | 675 s | 671 s |
-| frame, five mismatch samples at each corner | as frame | 590 to 681 s over the three corners | | |
-| frame_1us | 56 us, sequencer co-simulated | 544 s | 560 s | 482 s |
-| frame_light | 84 us, sequencer co-simulated | 533 s | | |
-| startup | 66 us, sequencer co-simulated | 456 s | 444 s | 480 s |
-| quiescent | 66 us, sequencer co-simulated | 242 s | | |
-| loop | four AC sweeps at each load | 17 s | 21 s | 14 s |
-| line | four DC sweeps | 20 s | 27 s | 19 s |
-| refbuf | one AC sweep | 4 s | 5 s | 4 s |
+| frame | 84 us, sequencer co-simulated | 1280 s | 1285 s | 1346 s |
+| frame, five mismatch samples at each corner | as frame | 1268 to 1334 s | 1559 to 1656 s | 1551 to 1635 s |
+| frame_1us | 56 us, sequencer co-simulated | 1276 s | 1324 s | 1200 s |
+| frame_light | 84 us, sequencer co-simulated | 1453 s | | |
+| startup | 66 us, sequencer co-simulated | 1037 s | 956 s | 1075 s |
+| quiescent | 66 us, sequencer co-simulated | 510 s | | |
+| model | block fits, the model, and a 66 us transistor frame | 1736 s, of which 1167 s the frame | 1771 s, of which 1134 s | 1685 s, of which 1146 s |
+| loop | one AC sweep for each channel at each load (two from commit c45b55d on) | 48 s a load | 56 to 74 s | 39 to 44 s |
+| line | four DC sweeps | 58 s | 59 s | 46 s |
+| refbuf | one AC sweep | 11 s | 15 s | 10 s |
+| flow | the sequencer through the stock OpenROAD flow, no corner | 144 s | | |
+| logic | logic bench and reset test in Icarus, no corner | 28 s | | |
 
-The frame benches use the KLU solver, which ran a frame at typ alone in 1292 s of CPU against 1421 s with the default solver, with the same figures, on a machine that was busier than in the sign-off run (doc/notes/frame-sequencer-simulation-time.md). The whole of signoff/erramp.toml (DRC, LVS, extraction, the loop bench at three corners, the rule check and the two planted faults) took about 70 s in the same run of .ci/run.
+The frame benches use the KLU solver, which ran a frame at typ alone in 1292 s of CPU against 1421 s with the default solver. The simulator's default relative tolerance of 1e-3 halved every frame run with the same figures, but one start in 22 stopped with a time step too small, so the benches keep 1e-4 (doc/notes/frame-sequencer-simulation-time.md). The whole of signoff/erramp.toml (DRC, LVS, extraction, the loop bench at three corners, the rule check and the two planted faults) took about 2.5 minutes in the same run of .ci/run.
 
 The sequencer on the kit's stdcell transistors ran at about 10 s a simulated microsecond alone (benches/blocks/sequencer.sp), which is why the long benches co-simulate its RTL through Verilator.
 
