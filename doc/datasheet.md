@@ -123,7 +123,7 @@ Loop gain and phase of each channel held in conduct at typ, at 1 mA and at 10 uA
 
 ![Start-up](datasheet/startup.png)
 
-VDD, the reference taps and READY after a 10 us supply ramp at the three corners (run A). The spikes on the taps after READY are the amplifier's tap switches opening and closing at the slot edges.
+VDD, the reference taps and READY after a 10 us supply ramp at the three corners (run A). The spikes on the taps after READY fall at the slot edges, where the amplifier's tap switches change channel; their size was not measured here.
 
 ![Error amplifier layout](erramp_layout.png)
 
