@@ -46,6 +46,11 @@ meas tran out2_end_v find v(out2) at=69.9u
 meas tran out3_end_v find v(out3) at=69.9u
 meas tran out4_end_v find v(out4) at=69.9u
 
+* Read the charge that OUT4 gives up from the start of the fall
+meas tran out4_charge_nc integ i(vsense4) from=36u to=70u
+let out4_lost_nc = -1e9*out4_charge_nc
+echo "out4_lost_nc = $&out4_lost_nc"
+
 * Time READY and BIAS_OK against the fall
 meas tran ready_fall when v(ready)=0.6 fall=1 td=30u
 meas tran vdd_at_ready_fall find v(vdd) when v(ready)=0.6 fall=1 td=30u
