@@ -8,7 +8,8 @@ typical frame and light-load runs simulated again (findings 10 to 20, numbered a
 review). Findings 21 to 23 came from a second reading of the plan and from the frame_light
 bench while the first macro was built. The changes to the plan that followed were read by
 a reader with no part in them (findings 24 to 26). Finding 27 came from the reset test of
-the logic bench, at the end.
+the logic bench. Findings 28 to 30 came from two readings of the supply selector that
+fixes finding 13.
 
 The last column says which test or run covers the finding, and whether it has been run.
 Every figure names its bench, corner and commit, and whether the error amplifier was
@@ -155,10 +156,14 @@ target whose record is in doc/review-runs/.
      - Power-down joined the outputs. With VDD falling from 3.3 V to 0 in 10 us, the PMOS
        switch of OUT4 conducted into VP and VP turned the other PMOS switches on backwards.
      - Serious
-     - Not fixed. It needs the wells and off-levels of the output switches on the higher
-       of VDD and VP, or back-to-back switches.
-     - Review run power_down (typ, extracted, 43e2eaa): OUT1 rose 8.2 % and OUT2 1.5 % above target while VDD fell (limit 2.5 %). Fails. Finding 25 repeats the case on the changed circuit. Open, in the
-       pending list.
+     - The ten level shifters and the wells of the output and preset PMOS devices run from
+       VMAX, which follows VDD in operation and is handed to OUT4 once VDD falls to about
+       2.4 V (spice/supply_select.spice). A first version that took VP in place of OUT4 was
+       taken back after findings 28 and 29.
+     - Review run power_down (typ, extracted, 43e2eaa, before the fix): OUT1 rose 8.2 % and
+       OUT2 1.5 % above target while VDD fell (limit 2.5 %). After the fix, review runs
+       power_down and power_release (typ, extracted, 331696b): see the review of the supply
+       selector below.
    * - 14
      - The level shifter's VDDD detector could stay at "absent" at ss, -40 C, 3.6 V with
        VDDD at 1.08 V.
@@ -285,8 +290,8 @@ co-simulated sequencer, VDDD absent while VDD falls, or power-down away from typ
        1.0786 V (7.9 % above target). With the output switches removed no output rose,
        but the OUT4 preset PMOS still passed 3.47 nC out of OUT4 into VDD.
      - Serious
-     - Not fixed, as finding 13.
-     - Open, in the pending list with finding 13.
+     - Fixed with finding 13.
+     - As finding 13.
    * - 26
      - After a slot that ends far from target, phase B does not bring both inputs to
        OUTi/2. With OUT1 starting at 0 V and OUT2 at 5 mA, phase B of slot 2 ended with INR
@@ -333,3 +338,61 @@ The plan does not change.
        stays in tests/test_logic_bench.py as a listed miss, and in the pending list
        (reset_without_power_on). A run of the bias block with VDDD ramped after VDD, at
        the supply where the flops start to work, has not been made.
+
+Review of the supply selector
+-----------------------------
+
+The fix of finding 13 was given, with the specification and the plan, to a reader who had
+no part in it, twice. The first version took VDD or VP, whichever was higher, with a
+detector on VP. The reader ran block decks of the pass stage, the selector and the ten
+level shifters (controls in the hold, outputs on 1 uF with 0.2 ohm and their 400 kohm
+dividers) and reported findings 28 and 29. The selector was then changed to take VDD or
+OUT4, with the hand-over set by VDD against OUT4, and a second reader reported finding 30.
+That reader put the trip point at VDD 2.34 to 2.58 V with OUT4 at 2.5 V over nine process
+and temperature corners, found that it does not trip in operation unless OUT4 is above
+2.87 V at VDD 3.0 V, measured 1.65 uA added from VDD and at most 0.2 nA from OUT4, and found
+no output moved in a power-up from zero or with VDDD falling together with VDD. Neither
+reader ran mismatch, slow VDD ramps as transients, brown-out dips with the sequencer
+running, or the whole macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - 28
+     - First version. With the supply opened instead of driven to 0 (VDD decaying through
+       1 kohm and 10 nF), OUT4 back-fed VDD through its switch and the pass device, VP sat
+       0.49 V above VDD, the detector on VP never tripped, and VMAX stayed at VDD. The
+       switches of OUT1 to OUT3 leaked about 0.5 mA each from VP, and OUT1 reached
+       1.0526 V (5.3 % above target) at 120 us in the reader's block run at typ.
+     - Serious
+     - The hand-over is set by VDD against OUT4 through a divider, so it comes while VDD is
+       still about 0.25 V above the level at which OUT4's switch starts to conduct, and
+       VMAX is then taken from OUT4.
+     - Review run power_release (typ, extracted, 331696b), the whole macro with the supply
+       opened 1.5 frames after READY: see doc/review-runs/power_release.txt.
+   * - 29
+     - First version. With VDD driven to 0, OUT4's switch conducted before the detector
+       could trip, and OUT4 drained about 11 mA into VDD through the switch and the pass
+       device (355 nC by 40 us at typ), although no other output rose.
+     - Moderate
+     - As finding 28.
+     - Review run power_down (typ, extracted, 331696b), which now also prints the charge that
+       OUT4 gives up: see doc/review-runs/power_down.txt.
+   * - 30
+     - Second version. The hand-over assumes that OUT4 is the highest output. With OUT4 at
+       0 and OUT1 to OUT3 at target when the supply opens, the detector never trips, VMAX
+       follows VDD down, and OUT3 drives VP through its switch. OUT1 reached 1.0641 V
+       (6.4 % above target) at 412 us at typ, 1.0607 V at fast_hot and 1.0661 V at
+       slow_cold in the reader's block runs. With OUT4 at 1 mA and the other outputs
+       light, OUT4 fell below OUT3 within 4 ms and no output rose.
+     - Moderate
+     - Not fixed. The selector must hand VMAX to the highest output without joining the
+       outputs through VMAX, so four switches gated together onto VMAX will not do, and a
+       diode-connected device from each output leaves VMAX a threshold low.
+     - Open, in the pending list (power_down_out4_low). Not run on the whole macro.
