@@ -8,8 +8,7 @@ typical frame and light-load runs simulated again (findings 10 to 20, numbered a
 review). Findings 21 to 23 came from a second reading of the plan and from the frame_light
 bench while the first macro was built. The changes to the plan that followed were read by
 a reader with no part in them (findings 24 to 26). Finding 27 came from the reset test of
-the logic bench. Findings 28 to 30 came from two readings of the supply selector that
-fixes finding 13.
+the logic bench. Findings 28 to 31 came from the supplies tried for finding 13.
 
 The last column says which test or run covers the finding, and whether it has been run.
 Every figure names its bench, corner and commit, and whether the error amplifier was
@@ -156,14 +155,10 @@ target whose record is in doc/review-runs/.
      - Power-down joined the outputs. With VDD falling from 3.3 V to 0 in 10 us, the PMOS
        switch of OUT4 conducted into VP and VP turned the other PMOS switches on backwards.
      - Serious
-     - The ten level shifters and the wells of the output and preset PMOS devices run from
-       VMAX, which follows VDD in operation and is handed to OUT4 once VDD falls to about
-       2.4 V (spice/supply_select.spice). A first version that took VP in place of OUT4 was
-       taken back after findings 28 and 29.
-     - Review run power_down (typ, extracted, 43e2eaa, before the fix): OUT1 rose 8.2 % and
-       OUT2 1.5 % above target while VDD fell (limit 2.5 %). After the fix, review runs
-       power_down and power_release (typ, extracted, 331696b): see the review of the supply
-       selector below.
+     - Not fixed. Three supplies for the switch gates and wells were tried and taken back
+       (findings 28 to 31, doc/notes/power-down-joins-outputs.md).
+     - Review run power_down (typ, extracted, 43e2eaa): OUT1 rose 8.2 % and OUT2 1.5 % above target while VDD fell (limit 2.5 %). Fails. Finding 25 repeats the case on the changed circuit. Open, in the
+       pending list.
    * - 14
      - The level shifter's VDDD detector could stay at "absent" at ss, -40 C, 3.6 V with
        VDDD at 1.08 V.
@@ -290,8 +285,8 @@ co-simulated sequencer, VDDD absent while VDD falls, or power-down away from typ
        1.0786 V (7.9 % above target). With the output switches removed no output rose,
        but the OUT4 preset PMOS still passed 3.47 nC out of OUT4 into VDD.
      - Serious
-     - Fixed with finding 13.
-     - As finding 13.
+     - Not fixed, as finding 13.
+     - Open, in the pending list with finding 13.
    * - 26
      - After a slot that ends far from target, phase B does not bring both inputs to
        OUTi/2. With OUT1 starting at 0 V and OUT2 at 5 mA, phase B of slot 2 ended with INR
@@ -339,21 +334,21 @@ The plan does not change.
        (reset_without_power_on). A run of the bias block with VDDD ramped after VDD, at
        the supply where the flops start to work, has not been made.
 
-Review of the supply selector
+Supplies tried for finding 13
 -----------------------------
 
-The fix of finding 13 was given, with the specification and the plan, to a reader who had
-no part in it, twice. The first version took VDD or VP, whichever was higher, with a
-detector on VP. The reader ran block decks of the pass stage, the selector and the ten
-level shifters (controls in the hold, outputs on 1 uF with 0.2 ohm and their 400 kohm
-dividers) and reported findings 28 and 29. The selector was then changed to take VDD or
-OUT4, with the hand-over set by VDD against OUT4, and a second reader reported finding 30.
-That reader put the trip point at VDD 2.34 to 2.58 V with OUT4 at 2.5 V over nine process
-and temperature corners, found that it does not trip in operation unless OUT4 is above
-2.87 V at VDD 3.0 V, measured 1.65 uA added from VDD and at most 0.2 nA from OUT4, and found
-no output moved in a power-up from zero or with VDDD falling together with VDD. Neither
-reader ran mismatch, slow VDD ramps as transients, brown-out dips with the sequencer
-running, or the whole macro.
+Each attempt supplied the ten level shifters and the wells of the output and preset PMOS
+devices from a node VMAX, made by a selector in the pass stage. The first took the higher
+of VDD and VP. The second took VDD and handed over to OUT4 once VDD fell to about 2.4 V,
+as set by a detector with its source on OUT4 and its gate on three quarters of VDD
+(commit 331696b). Each was given, with the specification and the plan, to a reader with
+no part in it, who ran block decks of the pass stage, the selector and the ten level
+shifters (controls in the hold, outputs on 1 uF with 0.2 ohm and their 400 kohm
+dividers). The second reader put the trip point at VDD 2.34 to 2.58 V with OUT4 at 2.5 V
+over nine process and temperature corners, and found no output moved in a power-up from
+zero or with VDDD falling together with VDD. Neither reader ran mismatch, slow VDD ramps
+as transients, brown-out dips with the sequencer running, or the whole macro. Finding 31
+came from the CI run of the second version. All three versions were taken back.
 
 .. list-table::
    :header-rows: 1
@@ -371,28 +366,38 @@ running, or the whole macro.
        switches of OUT1 to OUT3 leaked about 0.5 mA each from VP, and OUT1 reached
        1.0526 V (5.3 % above target) at 120 us in the reader's block run at typ.
      - Serious
-     - The hand-over is set by VDD against OUT4 through a divider, so it comes while VDD is
-       still about 0.25 V above the level at which OUT4's switch starts to conduct, and
-       VMAX is then taken from OUT4.
-     - Review run power_release (typ, extracted, 331696b), the whole macro with the supply
-       opened 1.5 frames after READY: see doc/review-runs/power_release.txt.
+     - The second version sets the hand-over by VDD against OUT4, while VDD is still about
+       0.25 V above the level at which OUT4's switch starts to conduct.
+     - Review run power_release on the second version (typ, extracted, 331696b): highest
+       rise 0.015 %, OUT4 gave up 2.56 nC. Taken back with the second version; open with
+       finding 13.
    * - 29
      - First version. With VDD driven to 0, OUT4's switch conducted before the detector
        could trip, and OUT4 drained about 11 mA into VDD through the switch and the pass
        device (355 nC by 40 us at typ), although no other output rose.
      - Moderate
      - As finding 28.
-     - Review run power_down (typ, extracted, 331696b), which now also prints the charge that
-       OUT4 gives up: see doc/review-runs/power_down.txt.
+     - Review run power_down on the second version (typ, extracted, 331696b, record at
+       commit d602f45): highest rise 0.012 %, OUT4 gave up 0.75 nC. Taken back with the
+       second version; open with finding 13.
    * - 30
      - Second version. The hand-over assumes that OUT4 is the highest output. With OUT4 at
        0 and OUT1 to OUT3 at target when the supply opens, the detector never trips, VMAX
        follows VDD down, and OUT3 drives VP through its switch. OUT1 reached 1.0641 V
        (6.4 % above target) at 412 us at typ, 1.0607 V at fast_hot and 1.0661 V at
-       slow_cold in the reader's block runs. With OUT4 at 1 mA and the other outputs
-       light, OUT4 fell below OUT3 within 4 ms and no output rose.
+       slow_cold in the reader's block runs.
      - Moderate
-     - Not fixed. The selector must hand VMAX to the highest output without joining the
-       outputs through VMAX, so four switches gated together onto VMAX will not do, and a
-       diode-connected device from each output leaves VMAX a threshold low.
-     - Open, in the pending list (power_down_out4_low). Not run on the whole macro.
+     - None. The selector must hand VMAX to the highest output without joining the
+       outputs through VMAX.
+     - Open with finding 13.
+   * - 31
+     - Second version. The loop bench of the error amplifier's sign-off found no operating
+       point in 5 of its 6 runs. A DC run of the selector with three level shifters
+       settled with OUT4 at 3.24 V: with the detector tripped, its output only partly
+       turned off the VDD branch, so VDD lifted OUT4 through both branches and held the
+       detector tripped.
+     - Serious
+     - A third version squared up the detector with two inverters on VMAX. Its DC run
+       settled with OUT4 at 0, but the loop bench at typ still found an operating point in
+       only 1 of its 8 AC analyses, and the power-down block bench at slow_cold in none.
+     - Open with finding 13.

@@ -13,19 +13,19 @@ xerramp VDD_ERRAMP VSS t050 t060 t075 t125 FB1 FB2 FB3 FB4 PRE1 PRE2 PRE3 PRE4 P
 + on1_h on1_hb on2_h on2_hb on3_h on3_hb on4_h on4_hb equ_h equ_hb eao ib_eap ib_ean erramp
 xpass VDD_PASS VSS eao OUT1 OUT2 OUT3 OUT4
 + sel1_h sel1_hb sel2_h sel2_hb sel3_h sel3_hb sel4_h sel4_hb
-+ on1_h on1_hb on2_h on2_hb on3_h on3_hb on4_h on4_hb drive_h drive_hb ib_buf VDD_SHIFT vmax pass_stage
++ on1_h on1_hb on2_h on2_hb on3_h on3_hb on4_h on4_hb drive_h drive_hb ib_buf pass_stage
 
-* level shifters, supplied by the pass stage from VDD, or from OUT4 once VDD has fallen
-xls_sel1 VDDD_SHIFT vmax VSS SEL1 sel1_h sel1_hb levelshift
-xls_sel2 VDDD_SHIFT vmax VSS SEL2 sel2_h sel2_hb levelshift
-xls_sel3 VDDD_SHIFT vmax VSS SEL3 sel3_h sel3_hb levelshift
-xls_sel4 VDDD_SHIFT vmax VSS SEL4 sel4_h sel4_hb levelshift
-xls_on1 VDDD_SHIFT vmax VSS ON1 on1_h on1_hb levelshift
-xls_on2 VDDD_SHIFT vmax VSS ON2 on2_h on2_hb levelshift
-xls_on3 VDDD_SHIFT vmax VSS ON3 on3_h on3_hb levelshift
-xls_on4 VDDD_SHIFT vmax VSS ON4 on4_h on4_hb levelshift
-xls_equ VDDD_SHIFT vmax VSS EQ equ_h equ_hb levelshift
-xls_drive VDDD_SHIFT vmax VSS DRIVE drive_h drive_hb levelshift
+* level shifters
+xls_sel1 VDDD_SHIFT VDD_SHIFT VSS SEL1 sel1_h sel1_hb levelshift
+xls_sel2 VDDD_SHIFT VDD_SHIFT VSS SEL2 sel2_h sel2_hb levelshift
+xls_sel3 VDDD_SHIFT VDD_SHIFT VSS SEL3 sel3_h sel3_hb levelshift
+xls_sel4 VDDD_SHIFT VDD_SHIFT VSS SEL4 sel4_h sel4_hb levelshift
+xls_on1 VDDD_SHIFT VDD_SHIFT VSS ON1 on1_h on1_hb levelshift
+xls_on2 VDDD_SHIFT VDD_SHIFT VSS ON2 on2_h on2_hb levelshift
+xls_on3 VDDD_SHIFT VDD_SHIFT VSS ON3 on3_h on3_hb levelshift
+xls_on4 VDDD_SHIFT VDD_SHIFT VSS ON4 on4_h on4_hb levelshift
+xls_equ VDDD_SHIFT VDD_SHIFT VSS EQ equ_h equ_hb levelshift
+xls_drive VDDD_SHIFT VDD_SHIFT VSS DRIVE drive_h drive_hb levelshift
 
 * estimated wire loads, 100 to 300 um runs at about 0.1 fF/um
 xcw_t125 t125 VSS cparasitic c=40f

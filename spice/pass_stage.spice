@@ -1,6 +1,6 @@
 * Pass stage
 .subckt pass_stage VDD VSS EAO OUT1 OUT2 OUT3 OUT4 SEL1 SEL1B SEL2 SEL2B SEL3 SEL3B SEL4 SEL4B
-+ ON1 ON1B ON2 ON2B ON3 ON3B ON4 ON4B DRIVE DRIVEB IB VDDS VMAX
++ ON1 ON1B ON2 ON2B ON3 ON3B ON4 ON4B DRIVE DRIVEB IB
 
 * bias mirror
 * 2u/2u fingers: one finger carries 2.5 uA at 0.2 V overdrive, long for matching
@@ -39,16 +39,16 @@ xmvpdis VP DRIVEB VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u
 * stays high with DRIVE low, and the discharge device would otherwise sink about 80 uA
 * from OUT1.
 xmvpn1 OUT1 SEL1 VPS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvpp1 OUT1 SEL1B VPS VMAX sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvpp1 OUT1 SEL1B VPS VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmvpn2 OUT2 SEL2 VPS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvpp2 OUT2 SEL2B VPS VMAX sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvpp2 OUT2 SEL2B VPS VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmvpn3 OUT3 SEL3 VPS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvpp3 OUT3 SEL3B VPS VMAX sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvpp3 OUT3 SEL3B VPS VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmvpn4 OUT4 SEL4 VPS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvpp4 OUT4 SEL4B VPS VMAX sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvpp4 OUT4 SEL4B VPS VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 4u/1u CMOS: about a quarter of the resistance of the selected preset switch
 xmvpgn VPS DRIVE VP VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmvpgp VPS DRIVEB VP VMAX sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmvpgp VPS DRIVEB VP VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * current limit
 * The sense device copies the pass current at 1/1000. Above 10 uA the excess is
@@ -61,22 +61,16 @@ xmthresh SY IB VDD VDD sg13_hv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u p
 xmsydiode SY SY VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmlimit PG SY VDD VDD sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
-* switch supply, VMAX out to the level shifters
-xsupply VDDS OUT4 VSS VMAX supply_select
-
 * output switches
-* Wells on VMAX, which is VDD in operation and OUT4 once VDD has fallen, as are those of
-* the preset PMOS devices. With wells and off-levels on VDD, a falling VDD let OUT4 drive
-* VP through its switch and VP drive the lower outputs.
 * 500u PMOS: under 30 ohm on the 2.5 V channel at ss 3.0 V 105 C, where the NMOS is off
 * 200u NMOS: carries the 1.0 V and 1.2 V channels, where the PMOS is weak
-xmsp1 OUT1 ON1B VP VMAX sg13_hv_pmos w=500u l=0.45u ng=50 as=98p ad=95p ps=539.6u pd=519u
+xmsp1 OUT1 ON1B VP VDD sg13_hv_pmos w=500u l=0.45u ng=50 as=98p ad=95p ps=539.6u pd=519u
 xmsn1 OUT1 ON1 VP VSS sg13_hv_nmos w=200u l=0.45u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-xmsp2 OUT2 ON2B VP VMAX sg13_hv_pmos w=500u l=0.45u ng=50 as=98p ad=95p ps=539.6u pd=519u
+xmsp2 OUT2 ON2B VP VDD sg13_hv_pmos w=500u l=0.45u ng=50 as=98p ad=95p ps=539.6u pd=519u
 xmsn2 OUT2 ON2 VP VSS sg13_hv_nmos w=200u l=0.45u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-xmsp3 OUT3 ON3B VP VMAX sg13_hv_pmos w=500u l=0.45u ng=50 as=98p ad=95p ps=539.6u pd=519u
+xmsp3 OUT3 ON3B VP VDD sg13_hv_pmos w=500u l=0.45u ng=50 as=98p ad=95p ps=539.6u pd=519u
 xmsn3 OUT3 ON3 VP VSS sg13_hv_nmos w=200u l=0.45u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-xmsp4 OUT4 ON4B VP VMAX sg13_hv_pmos w=500u l=0.45u ng=50 as=98p ad=95p ps=539.6u pd=519u
+xmsp4 OUT4 ON4B VP VDD sg13_hv_pmos w=500u l=0.45u ng=50 as=98p ad=95p ps=539.6u pd=519u
 xmsn4 OUT4 ON4 VP VSS sg13_hv_nmos w=200u l=0.45u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 
 * estimated wire loads

@@ -28,7 +28,7 @@ vout3 OUT3 0 1.5
 vout4 OUT4 0 2.5
 
 xdut VDD 0 EAO OUT1 OUT2 OUT3 OUT4 0 VDD 0 VDD 0 VDD 0 VDD
-+ ON1 ON1B ON2 ON2B ON3 ON3B ON4 ON4B DRIVE DRIVEB IB VDD VMAX pass_stage
++ ON1 ON1B ON2 ON2B ON3 ON3B ON4 ON4B DRIVE DRIVEB IB pass_stage
 
 .control
 set num_threads=1

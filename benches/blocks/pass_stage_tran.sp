@@ -33,7 +33,7 @@ reao EAOS EAO 200k
 
 * hold capacitor with its ESR, starting at target, and a 1 mA load
 xdut VDD 0 EAO OUT1 OUT2 OUT3 OUT4 0 VDD 0 VDD 0 VDD 0 VDD
-+ ON1 ON1B ON2 ON2B ON3 ON3B ON4 ON4B DRIVE DRIVEB IB VDD VMAX pass_stage
++ ON1 ON1B ON2 ON2B ON3 ON3B ON4 ON4B DRIVE DRIVEB IB pass_stage
 resr OUT4 OUT4C 0.2
 chold OUT4C 0 1u
 iload OUT4 0 1m

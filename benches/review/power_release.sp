@@ -15,7 +15,7 @@ cchip vdd 0 10n
 set wr_singlescale
 set wr_vecnames
 save v(out1) v(out2) v(out3) v(out4) v(ready) v(bias_ok) v(vdd)
-+ v(xanalog.xcore.vmax) v(xanalog.xcore.xpass.vp) v(xanalog.xcore.on4_hb)
++ v(xanalog.xcore.xpass.vp) v(xanalog.xcore.on4_hb)
 + i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsupply)
 
 * Open the supply a frame and a half after READY
@@ -25,7 +25,7 @@ alter rsupply = 1e9
 delete all
 resume
 wrdata powerrelease.txt v(out1) v(out2) v(out3) v(out4) v(ready) v(bias_ok) v(vdd)
-+ v(xanalog.xcore.vmax) v(xanalog.xcore.xpass.vp) v(xanalog.xcore.on4_hb)
++ v(xanalog.xcore.xpass.vp) v(xanalog.xcore.on4_hb)
 + i(vsense1) i(vsense2) i(vsense3) i(vsense4)
 
 * Read each output's highest value from the opening to the end of the run

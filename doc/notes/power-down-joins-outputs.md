@@ -2,28 +2,20 @@
 
 ## What failed
 
-The power_down review run (typ, extracted error amplifier, commit 43e2eaa) lets VDD fall from 3.3 V to 0 in 10 us with the outputs charged and VDDD held. OUT1 rose to 1.0816 V (8.2 % above target) and OUT2 to 1.2185 V (1.5 %), against the 2.5 % allowed. The outputs then converged towards each other (1.03, 1.06, 1.11 and 1.27 V at 70 us).
+The power_down review run (typ, extracted error amplifier, commit 43e2eaa, record in doc/review-runs/power_down.txt) lets VDD fall from 3.3 V to 0 in 10 us with the outputs charged and VDDD held. OUT1 rose to 1.0816 V (8.2 % above target) and OUT2 to 1.2185 V (1.5 %), against the 2.5 % allowed. The outputs then converged towards each other (1.03, 1.06, 1.11 and 1.27 V at 70 us).
 
 ## Cause
 
-READY and BIAS_OK fell at 38.9 us (VDD 2.35 V) and every switch was nominally open. The PMOS output switches kept their wells and their off-level gates on VDD, so once VDD fell about a threshold below OUT4, the OUT4 switch conducted into VP (2.39 V against a VDD of 1.98 V at 40 us). VP then drove the PMOS switches of OUT1 to OUT3 backwards, and fed VDD through the pass device and its drain-to-well junction. The preset PMOS devices of the pass stage had their wells on VDD as well.
+READY and BIAS_OK fell at 38.9 us (VDD 2.35 V) and every switch was nominally open. The PMOS output switches keep their wells and their off-level gates on VDD, so once VDD fell about a threshold below OUT4, the OUT4 switch conducted into VP (2.39 V against a VDD of 1.98 V at 40 us). VP then drove the PMOS switches of OUT1 to OUT3 backwards, and fed VDD through the pass device and its drain-to-well junction. The preset PMOS devices of the pass stage have their wells on VDD as well.
 
-## First fix, taken back
+## Attempts
 
-The level shifters and the wells of the output and preset PMOS devices were put on VMAX, the higher of VDD and VP, with a detector that handed VMAX to VP once VP stood a threshold above VDD. The power_down review run at typ then kept every output within 0.05 % of target. A review of the change (doc/design_review.rst, findings 28 and 29) showed two faults in block runs. With the supply opened instead of driven to 0, OUT4 back-fed VDD through its switch and the pass device, VP sat 0.49 V above VDD, the detector never tripped, and OUT1 rose 5.3 % in 120 us. With VDD driven to 0, the OUT4 switch still conducted before the detector tripped and OUT4 drained about 11 mA into VDD. The detector could only act after the switch it was meant to keep open had conducted.
+Each attempt supplied the ten level shifters and the wells of the output and preset PMOS devices from a new node VMAX, through a selector in the pass stage, so that the switch gates and wells would stay at the highest voltage while VDD goes away. All three were taken back, and the circuit is as it was at 43e2eaa.
 
-## Fix
+1. VMAX from the higher of VDD and VP, with a detector on VP. The power_down review run at typ kept every output within 0.05 % of target. A review of the change (doc/design_review.rst, findings 28 and 29) showed in block runs that with the supply opened instead of driven to 0, OUT4 back-fed VDD through its switch, VP sat 0.49 V above VDD, the detector never tripped, and OUT1 rose 5.3 %. With VDD driven to 0, the OUT4 switch drained about 11 mA into VDD before the detector tripped.
+2. VMAX from VDD, handed to OUT4 once VDD falls to about 2.4 V, set by a PMOS detector with its source on OUT4 and its gate on three quarters of VDD (commit 331696b). The power_down review run at typ kept every output within 0.012 % of target with OUT4 giving up 0.75 nC (record at commit d602f45), a supply-opening run (review run power_release, VDD decaying through 1 kohm and 10 nF) within 0.015 % with 2.56 nC from OUT4, and a frame at slow_cold regulated all four channels. A second review found that with OUT4 at 0 and the other outputs charged, OUT3 drove VP and OUT1 rose 6.4 % (finding 30). The CI run at d602f45 then failed: the loop bench, which includes its blocks by name, did not have the selector, and once it did, 5 of its 6 runs found no operating point. A DC run of the selector with three level shifters settled with OUT4 at 3.24 V: the detector only partly turned off the VDD branch, so VDD lifted OUT4 through both branches and held the detector tripped (finding 31).
+3. As attempt 2, with the detector squared up by two inverters on VMAX so that the VDD branch is fully off once it trips. The DC run then settled with OUT4 at 0, and a supply-opening block run at typ kept every output at target, but the loop bench at typ (10 uA) found an operating point in only 1 of its 8 AC analyses, through ngspice's transient operating point, and the power-down block bench at slow_cold found none.
 
-spice/supply_select.spice hands VMAX from VDD to OUT4, the highest output, once VDD falls to about 2.4 V. A PMOS detector with its source on OUT4 and its gate on three quarters of VDD trips while VDD is still well above the level at which a switch gate on VDD would let OUT4 conduct. VMAX supplies the ten level shifters and the wells of the output and preset PMOS devices, so every switch stays open at OUT4's level once VDD has gone.
+## What is left
 
-The block bench pass_stage_power_down (VDD falling in 10 us, OUT4 at 2.5 V) puts the hand-over at VDD 2.42 V at typ, and VMAX then sits within 4 mV of OUT4. The same deck, run before it was added to the project, gave 2.31 V at slow_cold and 2.54 V at fast_hot, and no output rose at any of the three corners. The divider adds 1.65 uA from VDD at 3.3 V.
-
-| Run | Case | Result |
-|---|---|---|
-| power_down review run, typ, 331696b | VDD driven from 3.3 V to 0 in 10 us | highest rise 0.012 % (OUT3), OUT4 gave up 0.75 nC |
-| power_release review run, typ, 331696b | supply opened, VDD decaying through 1 kohm and 10 nF | doc/review-runs/power_release.txt |
-| frame at slow_cold, no mismatch, circuit of 331696b | operation at 3.0 V | 4 channels regulated, ripple 8.56 to 9.26 mV |
-
-## Still open
-
-The selector assumes that OUT4 is the highest output. With OUT4 at 0 and the other outputs at target when the supply opens, the detector never trips, and OUT3 drives VP and OUT1 as before (design review, finding 30). A fix must hand VMAX to the highest output without joining the outputs through VMAX.
+The selector needs a well-defined single operating point before it can go into every bench of the macro, and a hand-over to the highest output that does not join the outputs through VMAX. The case stays open in the pending list (power_down). The review run power_release, which opens the supply instead of driving it to 0, has not been run on the circuit as it stands.
