@@ -43,9 +43,9 @@ RST_N low opens every output switch, parks PG and returns SEL1 and EQ to the hol
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum over the corners, the mismatch worst case, its run and whether it came from the transistors with the drawn and extracted error amplifier, from the model, from a logic simulation or from the routed netlist. Its figures come from the run of .ci/run on a clean clone at commit 7043861, whose two sign-offs (signoff/erramp.toml and signoff/modrail.toml) both ended SIGNOFF PASS, and, for the loop bench alone, from the run at commit c45b55d, where the loop bench first read the loop gain with a voltage and a current injection. In that later run the frame bench at slow_cold stopped at the start with the looser simulator tolerance tried there, so its sign-off of modrail failed, and the benches are back at the tolerance of 7043861 (doc/notes/frame-sequencer-simulation-time.md).
+The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum over the corners, the mismatch worst case, its run and whether it came from the transistors with the drawn and extracted error amplifier, from the model, from a logic simulation or from the routed netlist. Its figures come from the run of .ci/run on a clean clone at commit 1d39cec, whose two sign-offs (signoff/erramp.toml and signoff/modrail.toml) both ended SIGNOFF PASS. The runs at commits 7043861 and, for the loop bench, c45b55d gave the same figures.
 
-Every planted fault was caught in both runs: three in signoff/modrail.toml (the reference buffer's Miller capacitor cut to a quarter, a sequencer that drives the pass device in its hold, and one divider unit drawn 10 um too long, which moves the model's fitted feedback factor and is caught by the line band row) and two in signoff/erramp.toml (short tie strips and a tenfold load resistor in the drawn core).
+Every planted fault was caught in that run: three in signoff/modrail.toml (the reference buffer's Miller capacitor cut to a quarter, a sequencer that drives the pass device in its hold, and one divider unit drawn 10 um too long, which moves the model's fitted feedback factor and is caught by the line band row) and two in signoff/erramp.toml (short tie strips and a tenfold load resistor in the drawn core).
 
 signoff/pending, which CI prints, lists what is still open: the sequencer logic's VDDD current left out of the quiescent figure (quiescent_logic), the outputs rising when VDD falls with the outputs charged (power_down), a power-up with RST_N as the only reset (reset_without_power_on), two figures of the crossing runs (crossing_erramp_gain, crossing_vp_preset) and the run time of CI (ci_time).
 
@@ -65,24 +65,24 @@ CI runs .ci/run, which does both and then `signoff run` on each configuration in
 
 ## Simulation cost
 
-Each bench runs on one thread. The times below are the wall time of each run in the sign-off run at commit 7043861, where eight runs shared the machine's eight cores and the erramp is simulated as its extraction. The modrail sign-off took 97 minutes (5837 s for its spec check) and all of .ci/run took 107 min 0 s, against the aim of about 30 minutes. On an earlier machine the same benches ran in about half the time (39 min 48 s for .ci/run at commit 6bcca50). The transistor runs add up to about 40,000 s, 84 minutes over eight cores, so the aim is not met even with perfect packing, and the item stays open in signoff/pending (ci_time) with three recorded attempts. Most of it is the 18 frame runs (three corners and five mismatch samples at each), which the specification asks for and which design review finding 5 keeps at seven whole frames after READY.
+Each bench runs on one thread. The times below are the wall time of each run in the run of .ci/run at commit 1d39cec, where eight runs shared the machine's eight cores and the erramp is simulated as its extraction. The modrail spec check took 2669 s and all of .ci/run took 50 min 56 s, against the aim of about 30 minutes. The same benches took 107 min 0 s at commit 7043861, when the machine ran each frame in about twice the time, and 39 min 48 s on an earlier machine at commit 6bcca50. The transistor runs add up to about 18,800 s, 39 minutes over eight cores, so the aim is not met even with perfect packing, and the item stays open in signoff/pending (ci_time) with three recorded attempts. Most of it is the 18 frame runs (three corners and five mismatch samples at each), which the specification asks for and which design review finding 5 keeps at seven whole frames after READY.
 
 | Bench | Simulated | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| frame | 84 us, sequencer co-simulated | 1280 s | 1285 s | 1346 s |
-| frame, five mismatch samples at each corner | as frame | 1268 to 1334 s | 1559 to 1656 s | 1551 to 1635 s |
-| frame_1us | 56 us, sequencer co-simulated | 1276 s | 1324 s | 1200 s |
-| frame_light | 84 us, sequencer co-simulated | 1453 s | | |
-| startup | 66 us, sequencer co-simulated | 1037 s | 956 s | 1075 s |
-| quiescent | 66 us, sequencer co-simulated | 510 s | | |
-| model | block fits, the model, and a 66 us transistor frame | 1736 s, of which 1167 s the frame | 1771 s, of which 1134 s | 1685 s, of which 1146 s |
-| loop | one AC sweep for each channel at each load (two from commit c45b55d on) | 48 s a load | 56 to 74 s | 39 to 44 s |
-| line | four DC sweeps | 58 s | 59 s | 46 s |
-| refbuf | one AC sweep | 11 s | 15 s | 10 s |
-| flow | the sequencer through the stock OpenROAD flow, no corner | 144 s | | |
-| logic | logic bench and reset test in Icarus, no corner | 28 s | | |
+| frame | 84 us, sequencer co-simulated | 598 s | 620 s | 617 s |
+| frame, five mismatch samples at each corner | as frame | 611 to 632 s | 660 to 724 s | 668 to 704 s |
+| frame_1us | 56 us, sequencer co-simulated | 592 s | 620 s | 600 s |
+| frame_light | 84 us, sequencer co-simulated | 680 s | | |
+| startup | 66 us, sequencer co-simulated | 496 s | 445 s | 521 s |
+| quiescent | 66 us, sequencer co-simulated | 218 s | | |
+| model | block fits, the model, and a 66 us transistor frame | 766 s, of which 514 s the frame | 838 s, of which 541 s | 776 s, of which 539 s |
+| loop | two AC sweeps for each channel at each load | 34 s a load | 41 to 59 s | 35 s |
+| line | four DC sweeps | 27 s | 30 s | 23 s |
+| refbuf | one AC sweep | 5 s | 6 s | 4 s |
+| flow | the sequencer through the stock OpenROAD flow, no corner | 69 s | | |
+| logic | logic bench and reset test in Icarus, no corner | 13 s | | |
 
-The frame benches use the KLU solver, which ran a frame at typ alone in 1292 s of CPU against 1421 s with the default solver. The simulator's default relative tolerance of 1e-3 halved every frame run with the same figures, but one start in 22 stopped with a time step too small, so the benches keep 1e-4 (doc/notes/frame-sequencer-simulation-time.md). The whole of signoff/erramp.toml (DRC, LVS, extraction, the loop bench at three corners, the rule check and the two planted faults) took about 2.5 minutes in the same run of .ci/run.
+The frame benches use the KLU solver, which ran a frame at typ alone in 1292 s of CPU against 1421 s with the default solver. The simulator's default relative tolerance of 1e-3 halved every frame run with the same figures, but one start in 22 stopped with a time step too small, so the benches keep 1e-4 (doc/notes/frame-sequencer-simulation-time.md). The whole of signoff/erramp.toml (DRC, LVS, extraction, the loop bench at three corners, the rule check and the two planted faults) took about 2.2 minutes in the same run of .ci/run.
 
 The sequencer on the kit's stdcell transistors ran at about 10 s a simulated microsecond alone (benches/blocks/sequencer.sp), which is why the long benches co-simulate its RTL through Verilator.
 

@@ -62,7 +62,7 @@ BIAS_OK low is the sequencer's power-on reset. It is low whenever VDD is absent,
 
 You can ramp VDD and VDDD in either order. With VDDD absent, every level shifter holds its switch open and the pass device's gate parked. Apply the loads after READY rises, or allow for the charge-up time below.
 
-When VDD falls while the hold capacitors are charged, the output switches' wells and gate-off levels follow VDD, and the outputs are not isolated. A review run at typ with VDD falling from 3.3 V to 0 in 10 us raised OUT1 to 1.0816 V (8.2 % above target) and OUT2 to 1.2185 V (1.5 %) while OUT4 discharged into VDD (doc/review-runs/power_down.txt, commit 43e2eaa). Remove or discharge the loads' supplies before VDD, or keep the loads on OUT1 and OUT2 tolerant of that rise. This item is open.
+When VDD falls while the hold capacitors are charged, the output switches' wells and gate-off levels follow VDD, and the outputs are not isolated. A review run at typ with VDD falling from 3.3 V to 0 in 10 us raised OUT1 to 1.0816 V (8.2 % above target) and OUT2 to 1.2185 V (1.5 %) while OUT4 discharged into VDD (doc/review-runs/power_down.txt, commit 43e2eaa). Remove or discharge the loads' supplies before VDD, or keep the loads on OUT1 and OUT2 tolerant of that rise. This item is open. Three supplies for the switch gates and wells that follow the highest voltage were tried and taken back (doc/notes/power-down-joins-outputs.md).
 
 ## READY and a stopped clock
 
@@ -70,7 +70,7 @@ READY reflects the sequencer only. It is high while the slots are being stepped,
 
 ## Electrical characteristics
 
-Two runs of .ci/run on a clean clone give these figures. **Run A** is the sign-off of signoff/modrail.toml at commit 7043861 (SIGNOFF PASS), whose benches are those of this release but for the loop bench. **Run B** is the sign-off at commit c45b55d, of which only the loop bench is used here: from that commit on, the loop bench reads the loop gain with a voltage and a current injection (doc/notes/loop-voltage-injection.md), and its other benches ran at a looser tolerance that was taken back. In both runs the error amplifier is simulated as its extracted layout and every other block as its schematic, with the sequencer's RTL co-simulated behind stdcell drivers on transistors. Rows marked model come from the real-number model, fitted in the same run to block simulations at the same corner.
+These figures come from **run A**, the run of .ci/run on a clean clone at commit 1d39cec, in which the sign-offs of signoff/modrail.toml and signoff/erramp.toml both ended SIGNOFF PASS. The error amplifier is simulated as its extracted layout and every other block as its schematic, with the sequencer's RTL co-simulated behind stdcell drivers on transistors. Rows marked model come from the real-number model, fitted in the same run to block simulations at the same corner.
 
 Min and Max are over the corners typ, slow_cold and fast_hot and over the four outputs; Typ is the range over the four outputs at typ. The mismatch column is the worst of five fixed-seed mismatch samples at each of the three corners, with the corner and sample; the other rows were not simulated with mismatch.
 
@@ -85,10 +85,10 @@ Min and Max are over the corners typ, slow_cold and fast_hot and over the four o
 | Ripple, peak to peak | every output at 1 mA, 1 us slots | at most 8 (stretch) | 4.73 | 4.90 to 5.87 | 6.47 | | mV | A, transistors |
 | DC output error, frame average | OUT1 at 1 mA, OUT2 to OUT4 unloaded, typ only | | | -0.400 (OUT1), -0.011 to -0.009 (OUT2 to OUT4) | | | % | A, transistors |
 | Ripple, peak to peak | OUT1 at 1 mA, OUT2 to OUT4 unloaded, typ only | | | 8.44 (OUT1), 1.76 to 2.52 (OUT2 to OUT4) | | | mV | A, transistors |
-| Loop phase margin | one channel held in conduct, 1 mA | at least 50 | 69.7 | 82.5 to 86.1 | 90.9 | | deg | B, transistors |
-| Loop phase margin | one channel held in conduct, 10 uA | at least 50 | 89.6 | 89.9 to 90.0 | 90.0 | | deg | B, transistors |
-| Loop crossover frequency | 1 mA | | 261 | 352 to 410 | 583 | | kHz | B, transistors |
-| Loop crossover frequency | 10 uA | | 5.0 | 8.2 to 12.2 | 18.5 | | kHz | B, transistors |
+| Loop phase margin | one channel held in conduct, 1 mA | at least 50 | 69.7 | 82.5 to 86.1 | 90.9 | | deg | A, transistors |
+| Loop phase margin | one channel held in conduct, 10 uA | at least 50 | 89.6 | 89.9 to 90.0 | 90.0 | | deg | A, transistors |
+| Loop crossover frequency | 1 mA | | 261 | 352 to 410 | 583 | | kHz | A, transistors |
+| Loop crossover frequency | 10 uA | | 5.0 | 8.2 to 12.2 | 18.5 | | kHz | A, transistors |
 | Error amplifier DC gain | in the loop bench, 10 uA and 1 mA | | 49.1 | 50.4 to 51.6 | 53.3 | | dB | A, transistors |
 | Start-up: bias and every tap within 1 % of final | from the start of a 10 us supply ramp | at most 30 | 10.01 | 10.05 | 10.08 | | us | A, transistors |
 | READY rising | from the start of a 10 us supply ramp | | 31.6 | 32.6 | 33.9 | | us | A, transistors |
@@ -111,7 +111,7 @@ The output noise is in its own section below. The error amplifier's own sign-off
 
 ## Plots
 
-The plots are drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from the waveforms and tables of a sign-off run folder. Those below were drawn from run A's frame and startup folders and run B's loop folder, with the error amplifier as its extracted layout and the other blocks as their schematics.
+The plots are drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from the waveforms and tables of a sign-off run folder. Those below were drawn from run A's frame, loop and startup folders, with the error amplifier as its extracted layout and the other blocks as their schematics.
 
 ![Outputs over the last two frames](datasheet/outputs.png)
 
@@ -119,7 +119,7 @@ Each output's deviation from its target over the last two whole frames of the fr
 
 ![Loop gain and phase](datasheet/loop.png)
 
-Loop gain and phase of each channel held in conduct at typ, at 1 mA and at 10 uA (run B).
+Loop gain and phase of each channel held in conduct at typ, at 1 mA and at 10 uA (run A).
 
 ![Start-up](datasheet/startup.png)
 
@@ -166,6 +166,6 @@ These items are open in the project's pending list (signoff/pending), which ever
 - Power-up with RST_N as the only reset: with BIAS_OK already high while VDDD comes up, the end of the hold is undetermined in the gate netlist. BIAS_OK is low during every VDDD ramp of the power-on order above.
 - Error amplifier gain at the crossings of the operating range: 46.8 to 47.4 dB at ff, 3.0 V, 105 C and 53.8 to 55.3 dB at ss, 3.6 V, -40 C against the 48 to 54 dB design aim, and 54.9 deg of margin at 1 mA at ss, 3.6 V, -40 C against the 60 deg aim; the specification's 50 deg is met (doc/crossings.md).
 - Preset level at the crossings: VP ends phase B 0.23 to 0.40 V above the incoming output, so up to 0.76 pC enters an output as its switch closes.
-- Run time of the sign-off: .ci/run took 107 min on a clean clone at commit 7043861 on 8 cores, against the aim of about 30 minutes, most of it in the 18 frame runs at three corners and five mismatch samples. This is a limit on the project's checking, not on the macro.
+- Run time of the sign-off: .ci/run took 50 min 56 s on a clean clone at commit 1d39cec on 8 cores, against the aim of about 30 minutes, most of it in the 18 frame runs at three corners and five mismatch samples. This is a limit on the project's checking, not on the macro.
 
 Two further differences are known but not on that list: the model brings OUT1 from zero to within 1 % in 441 us at typ with every output starting from zero, where the transistor run ch1_from_zero, with only OUT1 starting from zero, took 346 us (cause not looked into), and the macro's own floorplan and pin positions are not drawn, only its error amplifier.

@@ -46,7 +46,7 @@ Two planted faults are [[fault]] entries of signoff/erramp.toml. tests/faults/sh
 
 ## Results
 
-These come from `signoff run signoff/erramp.toml` in the run of .ci/run on a clean clone at commit c45b55d (SIGNOFF PASS for erramp), whose loop deck reads the loop gain with a voltage and a current injection (doc/notes/loop-voltage-injection.md). Each phase margin range spans the four channels.
+These come from `signoff run signoff/erramp.toml` in the run of .ci/run on a clean clone at commit 1d39cec (SIGNOFF PASS for erramp), and equal those of the run at commit c45b55d, the first whose loop deck reads the loop gain with a voltage and a current injection (doc/notes/loop-voltage-injection.md). Each phase margin range spans the four channels.
 
 | Item | typ | slow_cold | fast_hot |
 |---|---|---|---|
