@@ -157,7 +157,7 @@ target whose record is in doc/review-runs/.
      - Serious
      - Not fixed. Three supplies for the switch gates and wells were tried and taken back
        (findings 28 to 31, doc/notes/power-down-joins-outputs.md).
-     - Review run power_down (typ, extracted, 43e2eaa): OUT1 rose 8.2 % and OUT2 1.5 % above target while VDD fell (limit 2.5 %). Fails. Finding 25 repeats the case on the changed circuit. Open, in the
+     - Review run power_down (typ, extracted, 43e2eaa): OUT1 rose 8.2 % and OUT2 1.5 % above target while VDD fell (limit 2.5 %). Fails. Finding 25 repeats the case on the changed circuit. Review run power_release (typ, extracted, 92dbfa8), with the supply opened: OUT1 rose 5.2 %, OUT2 4.3 % and OUT3 3.4 %. Fails. Open, in the
        pending list.
    * - 14
      - The level shifter's VDDD detector could stay at "absent" at ss, -40 C, 3.6 V with

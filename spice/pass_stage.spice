@@ -33,8 +33,8 @@ xmpass VP PG VDD VDD sg13_hv_pmos w=2000u l=0.5u ng=200 as=383p ad=380p ps=2097u
 * ESR at the bottom of its sag.
 * 1u/2u: about 15 kohm, VP falls within 60 ns of the break
 xmvpdis VP DRIVEB VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 1u/1u CMOS: 5 to 10 kohm. The preset current of phase B still leaves VP 0.26 V above
-* the output at typ and up to 0.4 V at 3.0 V, which puts under 1 pC into the output.
+* 1u/1u CMOS: 5 to 10 kohm. The preset current of phase B still leaves VP 0.13 to 0.28 V
+* above the output at typ and up to 0.47 V at 3.0 V, which puts under 1 pC into the output.
 * The selected output reaches VP only while DRIVE is high. In the hold and in reset SEL1
 * stays high with DRIVE low, and the discharge device would otherwise sink about 80 uA
 * from OUT1.

@@ -28,7 +28,7 @@ The deck (benches/crossings/frame_headroom.sp) is the frame bench with the pass 
 
 ## Runs recorded here
 
-Every run simulated the schematics. The error amplifier's schematic has carried no estimated wire loads since it was drawn, and its extraction is not used, because the crossing configuration has no layout. After these runs the VP preset of the pass stage was made to act only while DRIVE is high (commit 7cae147), and the crossings have not been run again since.
+Every run simulated the schematics. The error amplifier's schematic has carried no estimated wire loads since it was drawn, and its extraction is not used, because the crossing configuration has no layout. After these runs the VP preset of the pass stage was made to act only while DRIVE is high (commit 7cae147), and the crossings have not been run again since. Only slot_kick at ff_3v0_hot and at typ was run again, at commit 92dbfa8 (doc/notes/vp-preset-offset.md).
 
 | Run | Command | Commit |
 |---|---|---|

@@ -18,4 +18,4 @@ Each attempt supplied the ten level shifters and the wells of the output and pre
 
 ## What is left
 
-The selector needs a well-defined single operating point before it can go into every bench of the macro, and a hand-over to the highest output that does not join the outputs through VMAX. The case stays open in the pending list (power_down). The review run power_release, which opens the supply instead of driving it to 0, has not been run on the circuit as it stands.
+The selector needs a well-defined single operating point before it can go into every bench of the macro, and a hand-over to the highest output that does not join the outputs through VMAX. The case stays open in the pending list (power_down). The review run power_release opens the supply instead of driving it to 0 (VDD decaying through 1 kohm and 10 nF). On the circuit as it stands (commit 92dbfa8) OUT4 back-fed VDD, which stayed at 1.48 V, and OUT1, OUT2 and OUT3 rose 5.2, 4.3 and 3.4 % above target by 150 us, while OUT4 gave up 345 nC (doc/review-runs/power_release.txt).
