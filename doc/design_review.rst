@@ -348,7 +348,8 @@ dividers). The second reader put the trip point at VDD 2.34 to 2.58 V with OUT4 
 over nine process and temperature corners, and found no output moved in a power-up from
 zero or with VDDD falling together with VDD. Neither reader ran mismatch, slow VDD ramps
 as transients, brown-out dips with the sequencer running, or the whole macro. Finding 31
-came from the CI run of the second version. All three versions were taken back.
+came from the error amplifier's sign-off of the second version, run after the CI run at
+d602f45 had stopped on a missing include. All three versions were taken back.
 
 .. list-table::
    :header-rows: 1
@@ -364,7 +365,8 @@ came from the CI run of the second version. All three versions were taken back.
        1 kohm and 10 nF), OUT4 back-fed VDD through its switch and the pass device, VP sat
        0.49 V above VDD, the detector on VP never tripped, and VMAX stayed at VDD. The
        switches of OUT1 to OUT3 leaked about 0.5 mA each from VP, and OUT1 reached
-       1.0526 V (5.3 % above target) at 120 us in the reader's block run at typ.
+       1.0526 V (5.3 % above target) at 120 us in the reader's block run at typ (first
+       version, never committed).
      - Serious
      - The second version sets the hand-over by VDD against OUT4, while VDD is still about
        0.25 V above the level at which OUT4's switch starts to conduct.
@@ -385,13 +387,14 @@ came from the CI run of the second version. All three versions were taken back.
        0 and OUT1 to OUT3 at target when the supply opens, the detector never trips, VMAX
        follows VDD down, and OUT3 drives VP through its switch. OUT1 reached 1.0641 V
        (6.4 % above target) at 412 us at typ, 1.0607 V at fast_hot and 1.0661 V at
-       slow_cold in the reader's block runs.
+       slow_cold in the reader's block runs of the circuit of 331696b.
      - Moderate
      - None. The selector must hand VMAX to the highest output without joining the
        outputs through VMAX.
      - Open with finding 13.
    * - 31
-     - Second version. The loop bench of the error amplifier's sign-off found no operating
+     - Second version. The loop bench of the error amplifier's sign-off (working tree of
+       d602f45 with the selector added to the loop deck's includes) found no operating
        point in 5 of its 6 runs. A DC run of the selector with three level shifters
        settled with OUT4 at 3.24 V: with the detector tripped, its output only partly
        turned off the VDD branch, so VDD lifted OUT4 through both branches and held the

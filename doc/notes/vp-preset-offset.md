@@ -10,7 +10,7 @@ The pass device carries its preset current (about 12 uA at typ, more at ff and 1
 
 ## Attempts
 
-Both were run on a copy of the circuit with slot_kick at ff, 3.0 V, 105 C, and neither is in the circuit yet.
+Both were run on a copy of the circuit of 92dbfa8 with the sizes changed, with slot_kick at ff, 3.0 V, 105 C and the last also at typ, and neither is in the circuit yet.
 
 | Preset switches | Switch on DRIVE | VP above the output at the end of phase B, OUT1 to OUT4 | Largest charge within 200 ns |
 |---|---|---|---|
