@@ -33,22 +33,23 @@ xmpass VP PG VDD VDD sg13_hv_pmos w=2000u l=0.5u ng=200 as=383p ad=380p ps=2097u
 * ESR at the bottom of its sag.
 * 1u/2u: about 15 kohm, VP falls within 60 ns of the break
 xmvpdis VP DRIVEB VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 1u/1u CMOS: 5 to 10 kohm. The preset current of phase B still leaves VP 0.13 to 0.28 V
-* above the output at typ and up to 0.47 V at 3.0 V, which puts under 1 pC into the output.
+* 4u/1u CMOS: 1.5 to 2.5 kohm. The preset current of phase B leaves VP 40 to 130 mV above
+* the output at typ and up to 175 mV at ff, 3.0 V, 105 C, under the 0.2 V aim; 1u/1u left
+* up to 0.47 V there and put 0.89 pC into the output (slot_kick at every crossing).
 * The selected output reaches VP only while DRIVE is high. In the hold and in reset SEL1
 * stays high with DRIVE low, and the discharge device would otherwise sink about 80 uA
 * from OUT1.
-xmvpn1 OUT1 SEL1 VPS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvpp1 OUT1 SEL1B VPS VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvpn2 OUT2 SEL2 VPS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvpp2 OUT2 SEL2B VPS VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvpn3 OUT3 SEL3 VPS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvpp3 OUT3 SEL3B VPS VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvpn4 OUT4 SEL4 VPS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvpp4 OUT4 SEL4B VPS VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 4u/1u CMOS: about a quarter of the resistance of the selected preset switch
-xmvpgn VPS DRIVE VP VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmvpgp VPS DRIVEB VP VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmvpn1 OUT1 SEL1 VPS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmvpp1 OUT1 SEL1B VPS VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmvpn2 OUT2 SEL2 VPS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmvpp2 OUT2 SEL2B VPS VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmvpn3 OUT3 SEL3 VPS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmvpp3 OUT3 SEL3B VPS VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmvpn4 OUT4 SEL4 VPS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmvpp4 OUT4 SEL4B VPS VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 8u/1u CMOS: about half the resistance of the selected preset switch in series with it
+xmvpgn VPS DRIVE VP VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmvpgp VPS DRIVEB VP VDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * current limit
 * The sense device copies the pass current at 1/1000. Above 10 uA the excess is
