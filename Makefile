@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 RTL := rtl/slot_sequencer.sv
 
-.PHONY: all rtl cosim gds picture rtl_check logic test clean signoff crossings crossing-frame review flow datasheet-plots model-records
+.PHONY: all rtl cosim gds picture rtl_check logic test clean signoff crossings crossing-loop crossing-frame review flow datasheet-plots model-records
 
 all: rtl cosim gds
 
@@ -102,6 +102,11 @@ clean:
 JOBS ?= 1
 crossings: all
 	JOBS=$(JOBS) bash scripts/crossings.sh
+
+# Loop gain with the macro's own bias at typ and every crossing, outside CI
+# JOBS=2 or 3 runs that many at once, each on one thread; every run is listed, failures too.
+crossing-loop: all
+	JOBS=$(JOBS) bash scripts/crossings.sh --loops
 
 # Frame bench with the pass device headroom at ss, 3.0 V and 105 C, outside CI
 crossing-frame: all

@@ -1,4 +1,4 @@
-modrail loop gain, one channel held in phase C
+* modrail loop gain, one channel held in phase C
 .option rshunt=1e9
 .include spice/bias.spice
 .include spice/refbuf.spice

@@ -2,8 +2,15 @@
 # Crossing runs of the block benches
 set -u
 cd "$(dirname "$0")/.."
+# With --loops, the two loop benches with the macro's own bias at typ and every crossing
 config=benches/crossings/crossings.toml
 out=build/crossings
+loops=0
+case "${1:-}" in
+  "") ;;
+  --loops) loops=1; out=build/crossing-loop ;;
+  *) echo "usage: bash scripts/crossings.sh [--loops]" >&2; exit 2 ;;
+esac
 jobs=${JOBS:-1}
 if [ "$jobs" -lt 1 ] || [ "$jobs" -gt 3 ]; then
   echo "crossings: JOBS must be 1 to 3, not $jobs" >&2
@@ -18,6 +25,10 @@ listing() {
 }
 benches=$(listing benches/blocks/blocks.toml bench) || exit 1
 corners=$(listing "$config" corner) || exit 1
+if [ "$loops" -eq 1 ]; then
+  benches="erramp_loop_own_bias loop_own_bias"
+  corners="typ $corners"
+fi
 
 # Run one bench at one crossing on one thread, in its own run folder
 # Each run has its own folder, because the default one is shared and emptied by every run.
@@ -41,7 +52,7 @@ export config out
       echo "$bench $corner 0 $bench.$corner"
     done
   done
-  echo "levelshift_absent ss_3v6_cold 5 levelshift_absent.mismatch"
+  [ "$loops" -eq 1 ] || echo "levelshift_absent ss_3v6_cold 5 levelshift_absent.mismatch"
 } > "$out/runs.txt"
 
 # Run them, at most JOBS at once
