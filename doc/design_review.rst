@@ -332,7 +332,14 @@ The plan does not change.
        (scripts/logic_bench.sh at b3beeae). The case above
        stays in tests/test_logic_bench.py as a listed miss, and in the pending list
        (reset_without_power_on). A run of the bias block with VDDD ramped after VDD, at
-       the supply where the flops start to work, has not been made.
+       the supply where the flops start to work, has not been made. Three RTL changes
+       were run on copies at cb58efd (doc/notes/reset-without-power-on.md): RST_N
+       clearing the flag broke the warm reset (443 logic bench failures), a flag set on a
+       clock edge with RST_N low ended a hold early (2 failures) and left 44 unknown
+       outputs with the clock stopped, and a long RST_N counted as a cold reset broke the
+       1 us warm reset (443 failures). A reset on RST_N alone has to keep both values of
+       the flag, so the case is out of reach without a power-on reset; the present
+       netlist gives 66 unknown outputs in the six scenarios of that run.
 
 Supplies tried for finding 13
 -----------------------------

@@ -28,7 +28,7 @@ The deck (benches/crossings/frame_headroom.sp) is the frame bench with the pass 
 
 ## Runs recorded here
 
-Every run simulated the schematics. The error amplifier's schematic has carried no estimated wire loads since it was drawn, and its extraction is not used, because the crossing configuration has no layout. After these runs the VP preset of the pass stage was made to act only while DRIVE is high (commit 7cae147), and the crossings have not been run again since. Only slot_kick at ff_3v0_hot and at typ was run again, at commit 92dbfa8 (doc/notes/vp-preset-offset.md).
+Every run simulated the schematics. The error amplifier's schematic has carried no estimated wire loads since it was drawn, and its extraction is not used, because the crossing configuration has no layout. After these runs the VP preset of the pass stage was made to act only while DRIVE is high (commit 7cae147), and its switches were widened (commit 68ccd12). slot_kick was run again at typ and at every crossing on the circuit of 68ccd12 (section "VP preset after the wider switches" below); the other block benches of `make crossings` have not been run again since 7c053a0.
 
 | Run | Command | Commit |
 |---|---|---|
@@ -53,7 +53,7 @@ The circuits in spice/ and the block benches are the same at all three commits. 
 | pass_stage_switch | pass_stage | met |
 | levelshift_tran | levelshift | timing met, static current above 0.1 uA at ss_3v6_cold |
 | levelshift_absent | levelshift | met, with five mismatch samples at ss_3v6_cold too, static current as above |
-| slot_kick | macro without sequencer | charge aim met, VP preset above 0.2 V at typ and at every crossing |
+| slot_kick | macro without sequencer | charge aim met; VP preset above 0.2 V at typ and at every crossing in these runs, under it everywhere since 68ccd12 |
 | frame_headroom | whole macro | four channels regulated at ss_3v0_hot, 144 mV of VSD less VDSAT at 5 mA, but the pass current peaks at 11.75 mA, where the pass device is in triode |
 
 ## Figures
@@ -208,6 +208,8 @@ Note that the bench feeds the amplifier from ideal 5 uA sources. The bias block 
 
 ### VP preset (slot_kick)
 
+Fixed at commit 68ccd12; see "VP preset after the wider switches" below. The text that follows describes the runs of 7c053a0.
+
 VP ends phase B 63 to 396 mV above the incoming output, against the "under 0.2 V" of the preset switch's sizing comment in the pass stage. The excess is seen at typ already (262 mV on channel 4). From the run's waveform tables, the worst values are 396 mV on channel 3 at ff_3v0_hot, 315 mV on channel 3 at ss_3v0_hot and 303 mV on channel 4 at tt_passives_bcs, and the best are 63 to 83 mV on channels 1 to 3 at ss_3v6_cold. The excess is largest at VDD 3.0 V and on the higher outputs, where the 1u/1u CMOS preset switch has the least gate drive, and smallest at 3.6 V.
 
 The aim that matters here is met. No output that opens its slot 5 mV above target gains charge over the slot (slot_charge_pc is negative on every channel at every crossing). Closing the switch onto the high VP puts at most 0.76 pC into the output within 200 ns, with a current spike of up to 6.9 mA.
@@ -259,3 +261,16 @@ The pass current does not stop at 5 mA, however. OUT4 opens its slot about 8 mV 
 - The drawn error amplifier. Every run here used its schematic.
 - The block benches that blocks.toml does not list (erramp_clamp, erramp_cm, erramp_dc, pass_stage_tran, sequencer and sequencer_cosim).
 - The frame bench at the other crossings, and the error amplifier with its own bias at the crossings.
+
+## VP preset after the wider switches
+
+The preset switches are 4u/1u and the switch on DRIVE 8u/1u since commit 68ccd12 (doc/notes/vp-preset-offset.md). slot_kick was run at typ (`signoff sim benches/blocks/blocks.toml slot_kick --corner typ --schematic --samples 0 -j 1`) and at each crossing (`signoff sim benches/crossings/crossings.toml slot_kick --corner CROSSING --schematic --samples 0 -j 1`), on the circuit of 68ccd12 (a working copy whose pass stage differed from it only in two comments). The offsets were read from each run's tables at 2.249 us, the end of phase B.
+
+| Figure | Aim | typ | ss_3v0_hot | ff_3v0_hot | ss_3v6_cold | tt_passives_wcs | tt_passives_bcs |
+|---|---|---|---|---|---|---|---|
+| VP less the output at the end of phase B, OUT1 to OUT4 (mV) | under 200 mV | 40, 48, 65, 128 | 65, 88, 137, 143 | 84, 104, 145, 174 | 24, 27, 35, 111 | 35, 42, 56, 112 | 47, 56, 76, 147 |
+| early_charge_pc | none given | -2.44 to 0.24 | -1.99 to 0.32 | -2.15 to 0.43 | -2.24 to 0.31 | -2.40 to 0.24 | -2.47 to 0.25 |
+| slot_charge_pc | negative | -11.8 to -3.68 | -5.52 to -2.64 | -11.5 to -3.77 | -10.4 to -3.29 | -8.25 to -3.33 | -13.3 to -4.10 |
+| ipass_c_peak_ma | none given | 1.28 to 5.38 | 0.743 to 3.23 | 1.02 to 4.67 | 1.45 to 6.04 | 1.26 to 5.25 | 1.30 to 5.49 |
+| eao_c_min_v | none given | 2.08 to 2.09 | 1.87 to 1.88 | 2.07 | 2.12 to 2.14 | 2.10 to 2.11 | 2.07 |
+
