@@ -47,7 +47,7 @@ The datasheet (doc/datasheet.md) gives every figure with its minimum, typical an
 
 Every planted fault was caught in that run: three in signoff/modrail.toml (the reference buffer's Miller capacitor cut to a quarter, a sequencer that drives the pass device in its hold, and one divider unit drawn 10 um too long, which moves the model's fitted feedback factor and is caught by the line band row) and two in signoff/erramp.toml (short tie strips and a tenfold load resistor in the drawn core).
 
-signoff/pending, which CI prints, lists what is still open: the sequencer logic's VDDD current left out of the quiescent figure (quiescent_logic), the outputs rising when VDD falls with the outputs charged (power_down), a power-up with RST_N as the only reset (reset_without_power_on), two figures of the crossing runs (crossing_erramp_gain, crossing_vp_preset) and the run time of CI (ci_time).
+signoff/pending, which CI prints, lists what is still open: the sequencer logic's VDDD current left out of the quiescent figure (quiescent_logic), the outputs rising when VDD falls with the outputs charged (power_down), a power-up with RST_N as the only reset (reset_without_power_on) and the run time of CI (ci_time). Each has three recorded attempts.
 
 ## Setting up and running
 
@@ -86,7 +86,7 @@ The frame benches use the KLU solver, which ran a frame at typ alone in 1292 s o
 
 The sequencer on the kit's stdcell transistors ran at about 10 s a simulated microsecond alone (benches/blocks/sequencer.sp), which is why the long benches co-simulate its RTL through Verilator.
 
-Longer runs stay outside CI as make targets, with their results recorded: `make crossings` and `make crossing-frame` (doc/crossings.md), `make review` (doc/review-runs/ and doc/design_review.rst) and `make model-records` (doc/model-records/). `make logic` and `make flow` run the logic bench and the sequencer's flow on their own, and `make datasheet-plots` redraws the datasheet's plots from the last sign-off run in build/signoff/modrail.
+Longer runs stay outside CI as make targets, with their results recorded: `make crossings`, `make crossing-loop` and `make crossing-frame` (doc/crossings.md), `make review` (doc/review-runs/ and doc/design_review.rst) and `make model-records` (doc/model-records/). `make logic` and `make flow` run the logic bench and the sequencer's flow on their own, and `make datasheet-plots` redraws the datasheet's plots from the last sign-off run in build/signoff/modrail.
 
 ## Files
 

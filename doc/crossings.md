@@ -36,6 +36,7 @@ Every run simulated the schematics. The error amplifier's schematic has carried 
 | Block benches at the crossings | `make crossings JOBS=2` | 7c053a0 |
 | Frame at ss_3v0_hot | `make crossing-frame` | d32c10a |
 | Frame at typ, for reference | `signoff sim benches/crossings/crossings.toml frame_headroom --corner typ --schematic --samples 0 -j 1` | d32c10a |
+| Loop with the macro's own bias, typ and every crossing | `make crossing-loop JOBS=3` | 9573f69 |
 
 The circuits in spice/ and the block benches are the same at all three commits. All 55 block runs and the mismatch run completed and printed their figures. Every block bench completed at typ with the current subcircuit ports, so no bench deck needed a change.
 
@@ -48,7 +49,7 @@ The circuits in spice/ and the block benches are the same at all three commits. 
 | refbuf | refbuf, taps | met |
 | refbuf_dc | refbuf, taps | offset and tap ratios met, supply current above the block table at ff_3v0_hot and tt_passives_bcs |
 | divider_dc | divider | ratios met, current above the block table at ff_3v0_hot and tt_passives_bcs |
-| erramp_loop | erramp | gain outside 48 to 54 dB at ff_3v0_hot and ss_3v6_cold, margin below 60 deg at ss_3v6_cold |
+| erramp_loop | erramp | with ideal 5 uA bias: gain outside 48 to 54 dB at ff_3v0_hot and ss_3v6_cold, margin below 60 deg at ss_3v6_cold; with the bias block: gain met everywhere, and the loop of the macro meets the margin everywhere (section "Loop with the macro's own bias") |
 | pass_stage_dc | pass_stage | headroom, PG pole and current limit met, stage current above the block table everywhere, typ included |
 | pass_stage_switch | pass_stage | met |
 | levelshift_tran | levelshift | timing met, static current above 0.1 uA at ss_3v6_cold |
@@ -204,7 +205,7 @@ The DC gain is 46.8 to 47.4 dB at ff_3v0_hot and 53.8 to 55.3 dB at ss_3v6_cold,
 
 The passives alone move the gain by +1.4 dB (tt_passives_wcs) and -1.6 dB (tt_passives_bcs) from typ, because the gain is set by the rhigh and rppd load. Devices, supply and temperature add 2.2 to 2.5 dB at ss_3v6_cold (against tt_passives_wcs) and take away 1.8 to 2.5 dB at ff_3v0_hot (against tt_passives_bcs), because the input pair runs in weak inversion and rhigh falls as it warms. At ss_3v6_cold the same load sets the EAO pole, which falls to 373 kHz while the 1 mA crossover rises to 401 kHz (channel 1) and 455 kHz (channel 4), so the crossover lies above the EAO pole and the margin drops.
 
-Note that the bench feeds the amplifier from ideal 5 uA sources. The bias block gives 4.05 uA at ss_3v6_cold and 6.95 uA at ff_3v0_hot (bias_dc), and a constant-gm current moves the pair's gm towards its typ value. Whether the amplifier meets 48 to 54 dB at these crossings with its own bias was not run.
+Note that the bench feeds the amplifier from ideal 5 uA sources. The bias block gives 4.05 uA at ss_3v6_cold and 6.95 uA at ff_3v0_hot (bias_dc), and a constant-gm current moves the pair's gm towards its typ value. The runs with the amplifier's own bias are in the section "Loop with the macro's own bias" below: there the gain stays within 48 to 54 dB at every crossing, and the loop of the macro keeps at least 71.1 deg of margin.
 
 ### VP preset (slot_kick)
 
@@ -273,4 +274,25 @@ The preset switches are 4u/1u and the switch on DRIVE 8u/1u since commit 68ccd12
 | slot_charge_pc | negative | -11.8 to -3.68 | -5.52 to -2.64 | -11.5 to -3.77 | -10.4 to -3.29 | -8.25 to -3.33 | -13.3 to -4.10 |
 | ipass_c_peak_ma | none given | 1.28 to 5.38 | 0.743 to 3.23 | 1.02 to 4.67 | 1.45 to 6.04 | 1.26 to 5.25 | 1.30 to 5.49 |
 | eao_c_min_v | none given | 2.08 to 2.09 | 1.87 to 1.88 | 2.07 | 2.12 to 2.14 | 2.10 to 2.11 | 2.07 |
+
+## Loop with the macro's own bias
+
+`make crossing-loop JOBS=3` (scripts/crossings.sh --loops) runs two benches at typ and at each crossing, on the schematics, one thread a run. The run recorded here was made at commit 9573f69, and all 12 runs completed.
+
+- erramp_loop_own_bias (benches/crossings/erramp_loop_own_bias.sp) is the erramp_loop block bench, with its stand-in pass stage, where two opposite sources cancel the ideal 5 uA bias sinks and the bias block sinks the amplifier's bias instead. It runs channels 1 and 4 at 10 uA and 1 mA.
+- loop_own_bias (benches/crossings/loop_own_bias.sp) is the sign-off loop bench (benches/loop.sp): the whole macro core with its bias block, one channel at a time held in phase C at 1 mA, read by scripts/loop_measure.py. It runs with the KLU solver, a start for the bias core and a 1 ms transient operating point after the other searches, because at ss_3v6_cold the default search found no operating point for some channels or one with the bias core off; the deck gives the history. Its gain figure is that of the amplifier, EAO over the feedback input.
+
+| Figure | Aim | typ | ss_3v0_hot | ff_3v0_hot | ss_3v6_cold | tt_passives_wcs | tt_passives_bcs |
+|---|---|---|---|---|---|---|---|
+| erramp_loop_own_bias dc_gain_db, channels 1 and 4 | 48 to 54 dB | 50.5 to 51.7 | 49.6 to 50.6 | 49.1 to 49.7 | 52.4 to 53.9 | 51.0 to 52.2 | 49.8 to 51.1 |
+| erramp_loop_own_bias phase_margin_deg, stand-in pass stage | none given (see below) | 67.0 to 89.3 | 68.8 to 89.5 | 76.4 to 89.7 | 57.1 to 88.5 | 62.5 to 89.1 | 72.3 to 89.5 |
+| erramp_loop_own_bias erramp_iq_ua | 50 uA | 47.3 to 49.5 | 49.3 to 51.1 | 64.6 to 66.2 | 36.5 to 38.6 | 41.6 to 43.5 | 54.6 to 57.2 |
+| erramp_loop_own_bias eao_pole_hz (kHz) | near 400 kHz | 460 to 463 | 422 to 425 | 576 to 580 | 370 to 372 | 397 to 399 | 548 to 551 |
+| loop_own_bias dc_gain_db, channels 1 to 4 | 48 to 54 dB | 50.5 to 51.8 | 49.6 to 50.6 | 49.1 to 49.8 | 52.4 to 53.9 | 51.0 to 52.2 | 49.9 to 51.1 |
+| loop_own_bias phase_margin_deg at 1 mA, channels 1 to 4 | 60 deg (the specification's 50 deg) | 82.0 to 83.6 | 81.9 to 83.0 | 88.0 to 88.8 | 71.1 to 73.7 | 77.1 to 78.9 | 86.8 to 88.0 |
+| loop_own_bias crossover_hz (kHz) | none given | 342 to 399 | 254 to 285 | 253 to 273 | 462 to 560 | 355 to 412 | 319 to 375 |
+
+With its own bias the amplifier's gain stays within 48 to 54 dB at every crossing, because the constant-gm current falls where the weak-inversion pair's gm per microampere rises (36.5 uA of amplifier current at ss_3v6_cold, 64.6 uA at ff_3v0_hot). The loop of the macro keeps at least 71.1 deg of margin at 1 mA (channel 3 at ss_3v6_cold).
+
+The block bench's stand-in pass stage reads 57.1 deg at ss_3v6_cold, and it read 57.7 deg at the sign-off corner slow_cold in a run of the same deck on the circuit of a648689, where the sign-off loop bench gave 69.7 deg on the drawn amplifier (sign-off run at 1d39cec). Its stand-in follower runs at 30 uA with a 0.15 pF gate, where the pass stage's follower has an 80 uA sink, so the stand-in puts more phase lag at the crossover. The margin aim is read on the macro's own loop, so it is met.
 

@@ -62,7 +62,7 @@ BIAS_OK low is the sequencer's power-on reset. It is low whenever VDD is absent,
 
 You can ramp VDD and VDDD in either order. With VDDD absent, every level shifter holds its switch open and the pass device's gate parked. Apply the loads after READY rises, or allow for the charge-up time below.
 
-When VDD falls while the hold capacitors are charged, the output switches' wells and gate-off levels follow VDD, and the outputs are not isolated. A review run at typ with VDD falling from 3.3 V to 0 in 10 us raised OUT1 to 1.0816 V (8.2 % above target) and OUT2 to 1.2185 V (1.5 %) while OUT4 discharged into VDD (doc/review-runs/power_down.txt, commit 43e2eaa). With the supply opened instead (VDD decaying through 1 kohm and 10 nF), OUT4 held VDD at about 1.5 V and OUT1, OUT2 and OUT3 rose 5.2, 4.3 and 3.4 % above target by 114 us after the supply opened, the end of the run, (doc/review-runs/power_release.txt, commit 92dbfa8). Remove or discharge the loads' supplies before VDD, or keep the loads on OUT1 to OUT3 tolerant of that rise. This item is open. Three supplies for the switch gates and wells that follow the highest voltage were tried and taken back (doc/notes/power-down-joins-outputs.md).
+When VDD falls while the hold capacitors are charged, the output switches' wells and gate-off levels follow VDD, and the outputs are not isolated. A review run at typ with VDD falling from 3.3 V to 0 in 10 us raised OUT1 to 1.0800 V (8.0 % above target) and OUT2 to 1.2184 V (1.5 %) while OUT4 discharged into VDD, losing 1239 nC (doc/review-runs/power_down.txt, commit a648689). With the supply opened instead (VDD decaying through 1 kohm and 10 nF), OUT4 held VDD at about 1.5 V and OUT1, OUT2 and OUT3 rose 5.4, 4.3 and 3.4 % above target by 114 us after the supply opened, the end of the run (doc/review-runs/power_release.txt, commit a648689). Remove or discharge the loads' supplies before VDD, or keep the loads on OUT1 to OUT3 tolerant of that rise. This item is open. Three supplies for the switch gates and wells that follow the highest voltage were tried and taken back (doc/notes/power-down-joins-outputs.md).
 
 ## READY and a stopped clock
 
@@ -161,11 +161,9 @@ An output charges at the pass device's current limit (about 14 mA at typ) for th
 
 These items are open in the project's pending list (signoff/pending), which every sign-off run prints:
 
-- Power-down with charged outputs: VDD falling from 3.3 V to 0 in 10 us raises OUT1 8.2 % and OUT2 1.5 % above target (limit 2.5 %), because the output switches' wells and off-levels follow VDD (see Start-up, reset and power sequencing).
+- Power-down with charged outputs: VDD falling from 3.3 V to 0 in 10 us raises OUT1 8.0 % and OUT2 1.5 % above target (limit 2.5 %) in the review run at a648689, because the output switches' wells and off-levels follow VDD (see Start-up, reset and power sequencing).
 - Quiescent current of the sequencer's logic: the quiescent figure leaves out the VDDD current of the sequencer's own stdcell logic, because every transistor run of it stopped with a time step too small.
-- Power-up with RST_N as the only reset: with BIAS_OK already high while VDDD comes up, the end of the hold is undetermined in the gate netlist. BIAS_OK is low during every VDDD ramp of the power-on order above.
-- Error amplifier gain at the crossings of the operating range: 46.8 to 47.4 dB at ff, 3.0 V, 105 C and 53.8 to 55.3 dB at ss, 3.6 V, -40 C against the 48 to 54 dB design aim, and 54.9 deg of margin at 1 mA at ss, 3.6 V, -40 C against the 60 deg aim; the specification's 50 deg is met (doc/crossings.md).
-- Preset level at the crossings: VP ends phase B 0.29 to 0.47 V above the incoming output at ff, 3.0 V, 105 C in a block run at commit 92dbfa8, so up to 0.89 pC enters an output as its switch closes (doc/notes/vp-preset-offset.md).
+- Power-up with RST_N as the only reset: with BIAS_OK already high while VDDD comes up, the end of the hold is undetermined in the gate netlist. BIAS_OK is low during every VDDD ramp of the power-on order above. A reset on RST_N alone has to keep a finished hold finished (warm reset) and an unfinished one unfinished, so it cannot also settle an unknown one; three changes to the logic were tried and taken back (doc/notes/reset-without-power-on.md).
 - Run time of the sign-off: .ci/run took 50 min 56 s on a clean clone at commit 1d39cec on 8 cores, against the aim of about 30 minutes, most of it in the 18 frame runs at three corners and five mismatch samples. This is a limit on the project's checking, not on the macro.
 
 Two further differences are known but not on that list: the model brings OUT1 from zero to within 1 % in 441 us at typ with every output starting from zero, where the transistor run ch1_from_zero, with only OUT1 starting from zero, took 346 us (cause not looked into), and the macro's own floorplan and pin positions are not drawn, only its error amplifier.
