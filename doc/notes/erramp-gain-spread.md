@@ -27,4 +27,4 @@ With the constant-gm bias block in place of the ideal sources (a private variant
 
 ## At the crossings
 
-With ideal 5 uA sources the crossing runs of commit 7c053a0 put the gain at 46.8 to 47.4 dB at ff, 3.0 V, 105 C and 53.8 to 55.3 dB at ss, 3.6 V, -40 C, with 54.9 deg at 1 mA there. With the bias block in place of the sources, `make crossing-loop` at commit 9573f69 gave 49.1 to 53.9 dB at typ and every crossing, in the block bench and in the macro's own loop, and the macro's loop kept 71.1 to 88.8 deg at 1 mA (doc/crossings.md, section "Loop with the macro's own bias").
+With ideal 5 uA sources the crossing runs of commit 7c053a0 put the gain at 46.8 to 47.4 dB at ff, 3.0 V, 105 C and 53.8 to 55.3 dB at ss, 3.6 V, -40 C, with 54.9 deg at 1 mA there. With the bias block in place of the sources, `make crossing-loop` at commit 5c33237 gave 49.1 to 53.9 dB at typ and every crossing, in the block bench and in the macro's own loop, and the macro's loop kept 71.1 to 88.8 deg at 1 mA (doc/crossings.md, section "Loop with the macro's own bias").
