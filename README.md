@@ -43,7 +43,7 @@ RST_N low opens every output switch, parks PG and returns SEL1 and EQ to the hol
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum over the corners, the mismatch worst case, its run and whether it came from the transistors with the drawn and extracted error amplifier, from the model, from a logic simulation or from the routed netlist. Its figures come from the run of .ci/run on a clean clone at commit 1d39cec, whose two sign-offs (signoff/erramp.toml and signoff/modrail.toml) both ended SIGNOFF PASS. The runs at commits 7043861 and, for the loop bench, c45b55d gave the same figures.
+The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum over the corners, the mismatch worst case, its run and whether it came from the transistors with the drawn and extracted error amplifier, from the model, from a logic simulation or from the routed netlist. Its figures come from the run of .ci/run on a clean clone at commit 135b53e, whose two sign-offs (signoff/erramp.toml and signoff/modrail.toml) both ended SIGNOFF PASS. The run at commit 1d39cec, before the VP preset switches were widened, gave the same figures except the ripple and settling of the frames and the model's ripple.
 
 Every planted fault was caught in that run: three in signoff/modrail.toml (the reference buffer's Miller capacitor cut to a quarter, a sequencer that drives the pass device in its hold, and one divider unit drawn 10 um too long, which moves the model's fitted feedback factor and is caught by the line band row) and two in signoff/erramp.toml (short tie strips and a tenfold load resistor in the drawn core).
 
@@ -65,24 +65,24 @@ CI runs .ci/run, which does both and then `signoff run` on each configuration in
 
 ## Simulation cost
 
-Each bench runs on one thread. The times below are the wall time of each run in the run of .ci/run at commit 1d39cec, where eight runs shared the machine's eight cores and the erramp is simulated as its extraction. The modrail spec check took 2669 s and all of .ci/run took 50 min 56 s, against the aim of about 30 minutes. The same benches took 107 min 0 s at commit 7043861, when the machine ran each frame in about twice the time, and 39 min 48 s on an earlier machine at commit 6bcca50. The transistor runs add up to about 18,800 s, 39 minutes over eight cores, so the aim is not met even with perfect packing, and the item stays open in signoff/pending (ci_time) with three recorded attempts. Most of it is the 18 frame runs (three corners and five mismatch samples at each), which the specification asks for and which design review finding 5 keeps at seven whole frames after READY.
+Each bench runs on one thread. The times below are the wall time of each run in the run of .ci/run at commit 135b53e, read from the times at which each run folder's deck and log were written, where eight runs shared the machine's eight cores and the erramp is simulated as its extraction. The modrail spec check took 2259 s and all of .ci/run took 43 min 40 s, against the aim of about 30 minutes. The same benches took 50 min 56 s at commit 1d39cec, 107 min 0 s at commit 7043861, when the machine ran each frame in about twice the time, and 39 min 48 s on an earlier machine at commit 6bcca50. The transistor runs add up to about 16,000 s, 33 minutes over eight cores, so the aim is not met even with perfect packing, and the item stays open in signoff/pending (ci_time) with three recorded attempts. Most of it is the 18 frame runs (three corners and five mismatch samples at each), which the specification asks for and which design review finding 5 keeps at seven whole frames after READY.
 
 | Bench | Simulated | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| frame | 84 us, sequencer co-simulated | 598 s | 620 s | 617 s |
-| frame, five mismatch samples at each corner | as frame | 611 to 632 s | 660 to 724 s | 668 to 704 s |
-| frame_1us | 56 us, sequencer co-simulated | 592 s | 620 s | 600 s |
-| frame_light | 84 us, sequencer co-simulated | 680 s | | |
-| startup | 66 us, sequencer co-simulated | 496 s | 445 s | 521 s |
-| quiescent | 66 us, sequencer co-simulated | 218 s | | |
-| model | block fits, the model, and a 66 us transistor frame | 766 s, of which 514 s the frame | 838 s, of which 541 s | 776 s, of which 539 s |
-| loop | two AC sweeps for each channel at each load | 34 s a load | 41 to 59 s | 35 s |
-| line | four DC sweeps | 27 s | 30 s | 23 s |
-| refbuf | one AC sweep | 5 s | 6 s | 4 s |
-| flow | the sequencer through the stock OpenROAD flow, no corner | 69 s | | |
-| logic | logic bench and reset test in Icarus, no corner | 13 s | | |
+| frame | 84 us, sequencer co-simulated | 569 s | 571 s | 577 s |
+| frame, five mismatch samples at each corner | as frame | 566 to 578 s | 560 to 592 s | 567 to 591 s |
+| frame_1us | 56 us, sequencer co-simulated | 485 s | 488 s | 471 s |
+| frame_light | 84 us, sequencer co-simulated | 539 s | | |
+| startup | 66 us, sequencer co-simulated | 391 s | 376 s | 430 s |
+| quiescent | 66 us, sequencer co-simulated | 191 s | | |
+| model | block fits, the model, and a 66 us transistor frame | 620 s, of which 413 s the frame | 656 s, of which 425 s | 628 s, of which 429 s |
+| loop | two AC sweeps for each channel at each load | 35 to 38 s a load | 43 to 45 s | 26 to 29 s |
+| line | four DC sweeps | 22 s | 22 s | 17 s |
+| refbuf | one AC sweep | 3 s | 5 s | 4 s |
+| flow | the sequencer through the stock OpenROAD flow, no corner | 59 s | | |
+| logic | logic bench and reset test in Icarus, no corner | 10 s | | |
 
-The frame benches use the KLU solver, which ran a frame at typ alone in 1292 s of CPU against 1421 s with the default solver. The simulator's default relative tolerance of 1e-3 halved every frame run with the same figures, but one start in 22 stopped with a time step too small, so the benches keep 1e-4 (doc/notes/frame-sequencer-simulation-time.md). The whole of signoff/erramp.toml (DRC, LVS, extraction, the loop bench at three corners, the rule check and the two planted faults) took about 2.2 minutes in the same run of .ci/run.
+The frame benches use the KLU solver, which ran a frame at typ alone in 1292 s of CPU against 1421 s with the default solver. The simulator's default relative tolerance of 1e-3 halved every frame run with the same figures, but one start in 22 stopped with a time step too small, so the benches keep 1e-4 (doc/notes/frame-sequencer-simulation-time.md). The whole of signoff/erramp.toml (DRC, LVS, extraction, the loop bench at three corners, the rule check and the two planted faults) took about 2.1 minutes (125 s of checks) in the same run of .ci/run.
 
 The sequencer on the kit's stdcell transistors ran at about 10 s a simulated microsecond alone (benches/blocks/sequencer.sp), which is why the long benches co-simulate its RTL through Verilator.
 

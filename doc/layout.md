@@ -46,7 +46,7 @@ Two planted faults are [[fault]] entries of signoff/erramp.toml. tests/faults/sh
 
 ## Results
 
-These come from `signoff run signoff/erramp.toml` in the run of .ci/run on a clean clone at commit 1d39cec (SIGNOFF PASS for erramp), and equal those of the run at commit c45b55d, the first whose loop deck reads the loop gain with a voltage and a current injection (doc/notes/loop-voltage-injection.md). Each phase margin range spans the four channels.
+These come from `signoff run signoff/erramp.toml` in the run of .ci/run on a clean clone at commit 135b53e (SIGNOFF PASS for erramp), and equal those of the runs at commit 1d39cec and at commit c45b55d, the first whose loop deck reads the loop gain with a voltage and a current injection (doc/notes/loop-voltage-injection.md). Each phase margin range spans the four channels.
 
 | Item | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -57,7 +57,7 @@ These come from `signoff run signoff/erramp.toml` in the run of .ci/run on a cle
 | LU.b violations, own script | 0 | 0 | 0 |
 | Wide-line spacing violations, own script | 0 | 0 | 0 |
 
-The planted faults were caught in the same run: short_tie_strips gave 22 LU.b violations and erramp_load_tenfold 26.0 deg at slow_cold and 1 mA. With voltage injection alone, in the run at commit 6bcca50, the margins at 1 mA were 80.3 to 81.9, 67.4 to 70.4 and 88.1 to 89.3 deg, and erramp_load_tenfold gave 22.7 deg. The figures before the precharge switches were added, in `signoff run signoff/erramp.toml -j 2` at an earlier commit, were 81.2 to 82.8, 68.4 to 71.4 and 88.6 to 89.9 deg at 1 mA.
+The planted faults were caught in the same run: short_tie_strips gave 22 LU.b violations and erramp_load_tenfold 26.0 deg (25.95) at slow_cold and 1 mA. With voltage injection alone, in the run at commit 6bcca50, the margins at 1 mA were 80.3 to 81.9, 67.4 to 70.4 and 88.1 to 89.3 deg, and erramp_load_tenfold gave 22.7 deg. The figures before the precharge switches were added, in `signoff run signoff/erramp.toml -j 2` at an earlier commit, were 81.2 to 82.8, 68.4 to 71.4 and 88.6 to 89.9 deg at 1 mA.
 
 The schematic with estimated wire loads gave a worst margin of 83.3, 73.2 and 89.6 deg at the three corners (the sign-off run of .ci/run at commit 7b70338, before the core was drawn), so the extraction costs about 3 deg at typ, 6 deg at slow_cold and 1.5 deg at fast_hot. The loop bench of signoff/modrail.toml, which also simulates the extracted core, gave the same margins at all three corners in the same run of .ci/run as the table above (worst 80.3, 67.4 and 88.1 deg).
 
