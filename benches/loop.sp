@@ -21,8 +21,8 @@ xcore vdd vdd vdd vdd vdd vddd vddd 0 vref out1 out2 out3 out4 fb_amp1 fb_amp2 f
 + sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_core
 
 * start of the operating point search in the bias core's running state
-* The core also has a zero-current state. With the 4u/1u VP preset switches the search
-* from the default start failed for channel 4 at typ (extracted erramp), and the 10 us
+* The search from the default start is sensitive to small changes of the circuit: with the
+* 4u/1u VP preset switches it failed for channel 4 at typ (extracted erramp), and the 10 us
 * transient that ngspice falls back on left a state with the loop gain below unity at DC.
 * VGN 0.65 V and VGP 0.92 V below VDD are read from a converged run at typ; a nodeset only
 * starts the search, and channels 1 to 3 there gave the same margins with it as without.

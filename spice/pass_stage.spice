@@ -33,7 +33,7 @@ xmpass VP PG VDD VDD sg13_hv_pmos w=2000u l=0.5u ng=200 as=383p ad=380p ps=2097u
 * ESR at the bottom of its sag.
 * 1u/2u: about 15 kohm, VP falls within 60 ns of the break
 xmvpdis VP DRIVEB VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 4u/1u CMOS: 1.5 to 2.5 kohm. In slot_kick at typ and every crossing the preset current
+* 4u/1u CMOS: a quarter of 1u/1u, about 1.3 to 2.5 kohm. In slot_kick at typ and every crossing the preset current
 * of phase B left VP 24 to 174 mV above the output, under the 0.2 V aim; 1u/1u left up to
 * 0.47 V at ff, 3.0 V, 105 C and put 0.89 pC into the output.
 * The selected output reaches VP only while DRIVE is high. In the hold and in reset SEL1

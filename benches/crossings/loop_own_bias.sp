@@ -7,8 +7,9 @@
 * the level shifter inputs; KLU alone, or a 10 Mohm rshunt, gave operating points whose
 * loop gain was below unity at DC; and KLU with the sign-off bench's start for the bias
 * core, read at typ, still failed. The start below (VGN 0.73 V, VGP 0.98 V below VDD) was
-* read from channel 1 there and replaces that one. The 1 ms transient in 1 us steps is
-* tried only after the other searches fail. Read every run of this bench for failures.
+* read from channel 1 there and follows that one; with both, the run gave the figures of a
+* run with this start alone. The 1 ms transient in 1 us steps is tried only after the
+* other searches fail. Read every run of this bench for failures.
 .option klu
 .control
 optran 1 1 1 1u 1m 0

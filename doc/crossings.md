@@ -280,7 +280,7 @@ The preset switches are 4u/1u and the switch on DRIVE 8u/1u since commit 68ccd12
 `make crossing-loop JOBS=3` (scripts/crossings.sh --loops) runs two benches at typ and at each crossing, on the schematics, one thread a run. The run recorded here was made at commit 5c33237, and all 12 runs completed; a run at 9573f69, before the sign-off loop bench had its own start for the bias core, printed the same figures.
 
 - erramp_loop_own_bias (benches/crossings/erramp_loop_own_bias.sp) is the erramp_loop block bench, with its stand-in pass stage, where two opposite sources cancel the ideal 5 uA bias sinks and the bias block sinks the amplifier's bias instead. It runs channels 1 and 4 at 10 uA and 1 mA.
-- loop_own_bias (benches/crossings/loop_own_bias.sp) is the sign-off loop bench (benches/loop.sp): the whole macro core with its bias block, one channel at a time held in phase C at 1 mA, read by scripts/loop_measure.py. It runs with the KLU solver, a start for the bias core read at ss_3v6_cold and a 1 ms transient operating point after the other searches, because at ss_3v6_cold the default search found no operating point for some channels or one with the loop gain below unity; the deck gives the history (doc/notes/loop-operating-point.md). Its gain figure is that of the amplifier, EAO over the feedback input.
+- loop_own_bias (benches/crossings/loop_own_bias.sp) is the sign-off loop bench (benches/loop.sp): the whole macro core with its bias block, one channel at a time held in phase C at 1 mA, read by scripts/loop_measure.py. It runs with the KLU solver, a start for the bias core read at ss_3v6_cold and a 1 ms transient operating point after the other searches, because at ss_3v6_cold the default search found no operating point for some channels, and other searches found one with the loop gain below unity; the deck gives the history (doc/notes/loop-operating-point.md). Its gain figure is that of the amplifier, EAO over the feedback input.
 
 | Figure | Aim | typ | ss_3v0_hot | ff_3v0_hot | ss_3v6_cold | tt_passives_wcs | tt_passives_bcs |
 |---|---|---|---|---|---|---|---|

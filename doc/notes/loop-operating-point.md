@@ -8,7 +8,7 @@ The crossing run of the same bench at ss, 3.6 V, -40 C had met the same kind of 
 
 ## Cause
 
-For channel 4 the operating point search failed by gmin stepping and by source stepping, and ngspice fell back on a 10 us transient. That transient ended with the outputs and their 1 uF capacitors far from their DC levels, and the AC analyses run about that state read a dead loop. The circuit has a second DC state, in which the constant-gm core of the bias block carries no current, and the search from the default start is sensitive to small changes in the circuit, here the larger preset devices.
+For channel 4 the operating point search failed by gmin stepping and by source stepping, and ngspice fell back on its default transient of 10 us. The AC analyses about the state that transient left read a dead loop. Which part of the circuit was off in that state was not looked into; 10 us is far shorter than the bias start-up and the 1 uF outputs need, so the state need not be a DC solution at all. The search from the default start is sensitive to small changes of the circuit, here the larger preset devices.
 
 These were tried on the run folder of the failing case, channel by channel:
 
