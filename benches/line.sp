@@ -10,7 +10,7 @@ vsupplyd vddd 0 {vddd}
 vreference vref_src 0 1.2
 rreference vref_src vref 1k
 
-xanalog vdd vddd 0 vref out1 out2 out3 out4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_analog
+xanalog vdd vddd 0 vref out1 out2 out3 out4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok 0 modrail_analog
 
 .control
 compose target_v values 1.0 1.2 1.5 2.5
@@ -42,5 +42,8 @@ foreach channel 1 2 3 4
   echo "band_error_pct = $&error_3v0"
   echo "band_error_pct = $&error_3v6"
 end
+
+* report the CPU time of the analyses
+rusage time
 .endc
 .end

@@ -10,7 +10,7 @@ vsupplyd vddd 0 {vddd}
 vreference vref_src 0 1.2 ac 0
 rreference vref_src vref 1k
 
-xanalog vdd vddd 0 vref out1 out2 out3 out4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_analog
+xanalog vdd vddd 0 vref out1 out2 out3 out4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok 0 modrail_analog
 
 * hold capacitors
 chold1 out1 esr1 1u
@@ -45,5 +45,8 @@ foreach channel 1 2 3 4
   echo "noise_1m_uv = $&rms_1m_uv"
   destroy all
 end
+
+* report the CPU time of the analyses
+rusage time
 .endc
 .end

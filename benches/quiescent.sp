@@ -1,5 +1,6 @@
 modrail quiescent current, no load, clock running
 .include benches/cosim/sequencer_cosim.spice
+.include benches/cosim/rtl_product.spice
 .include spice/modrail.spice
 .option method=gear
 
@@ -26,14 +27,16 @@ vdd_refbuf vdd vdd_refbuf 0
 vdd_erramp vdd vdd_erramp 0
 vdd_pass vdd vdd_pass 0
 vdd_shift vdd vdd_shift 0
+vdd_detect vdd vdd_detect 0
 vddd_bias vddd vddd_bias 0
 vddd_shift vddd vddd_shift 0
+vddd_detect vddd vddd_detect 0
 vddd_sequencer vddd vddd_sequencer 0
 
 * macro core and dividers, wired as modrail_analog, outputs unloaded
 xcore vdd_bias vdd_refbuf vdd_erramp vdd_pass vdd_shift vddd_bias vddd_shift 0 vref
 + out1 out2 out3 out4 fb1 fb2 fb3 fb4 pre1 pre2 pre3 pre4 pregnd1 pregnd2 pregnd3 pregnd4
-+ sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_core
++ sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok force modrail_core
 vdivider1 out1 div1 0
 vdivider2 out2 div2 0
 vdivider3 out3 div3 0
@@ -43,8 +46,9 @@ xdiv2 div2 fb2 pre2 pregnd2 0 divider
 xdiv3 div3 fb3 pre3 pregnd3 0 divider
 xdiv4 div4 fb4 pre4 pregnd4 0 divider
 
-* sequencer RTL behind stdcell drivers
-xsequencer vddd_sequencer 0 clk rst_n slot_1us bias_ok sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive ready sequencer_cosim
+* clock detector and the sequencer RTL behind stdcell drivers
+xdetect vdd_detect vddd_detect 0 clk force stop clock_detector
+xsequencer vddd_sequencer 0 clk rst_n slot_1us bias_ok stop sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive ready sequencer_cosim
 
 * sequencer logic
 * Only the stdcell drivers of the co-simulated sequencer draw from VDDD. The stdcell
@@ -73,8 +77,8 @@ sprecharge4 target4 out4 precharge 0 precharge_switch
 
 .control
 save v(ready) v(on1) i(vsupply) i(vsupplyd)
-+ i(vdd_bias) i(vdd_refbuf) i(vdd_erramp) i(vdd_pass) i(vdd_shift)
-+ i(vddd_bias) i(vddd_shift) i(vddd_sequencer)
++ i(vdd_bias) i(vdd_refbuf) i(vdd_erramp) i(vdd_pass) i(vdd_shift) i(vdd_detect)
++ i(vddd_bias) i(vddd_shift) i(vddd_detect) i(vddd_sequencer)
 + i(vdivider1) i(vdivider2) i(vdivider3) i(vdivider4)
 + v(out1) v(out2) v(out3) v(out4) v(esr1) v(esr2) v(esr3) v(esr4)
 tran 20n 66u uic
@@ -138,8 +142,10 @@ meas tran irefbuf avg i(vdd_refbuf) from=frame_start to=frame_stop
 meas tran ierramp avg i(vdd_erramp) from=frame_start to=frame_stop
 meas tran ipass avg i(vdd_pass) from=frame_start to=frame_stop
 meas tran ishift avg i(vdd_shift) from=frame_start to=frame_stop
+meas tran idetect avg i(vdd_detect) from=frame_start to=frame_stop
 meas tran ibiasd avg i(vddd_bias) from=frame_start to=frame_stop
 meas tran ishiftd avg i(vddd_shift) from=frame_start to=frame_stop
+meas tran idetectd avg i(vddd_detect) from=frame_start to=frame_stop
 meas tran isequencer avg i(vddd_sequencer) from=frame_start to=frame_stop
 meas tran idiv1 avg i(vdivider1) from=frame_start to=frame_stop
 meas tran idiv2 avg i(vdivider2) from=frame_start to=frame_stop
@@ -150,10 +156,12 @@ let i_refbuf_ua = 1e6 * irefbuf
 let i_erramp_ua = 1e6 * ierramp
 let i_pass_ua = 1e6 * ipass
 let i_shift_ua = 1e6 * ishift
+let i_detect_ua = 1e6 * idetect
 let i_dividers_ua = 1e6 * (idiv1 + idiv2 + idiv3 + idiv4)
 let i_pass_stage_ua = i_pass_ua - i_dividers_ua - stored_ua
 let i_vddd_bias_ua = 1e6 * ibiasd
 let i_vddd_shift_ua = 1e6 * ishiftd
+let i_vddd_detect_ua = 1e6 * idetectd
 let i_vddd_sequencer_ua = 1e6 * isequencer
 echo "i_bias_ua = $&i_bias_ua"
 echo "i_refbuf_ua = $&i_refbuf_ua"
@@ -162,8 +170,13 @@ echo "i_pass_ua = $&i_pass_ua"
 echo "i_pass_stage_ua = $&i_pass_stage_ua"
 echo "i_dividers_ua = $&i_dividers_ua"
 echo "i_shift_ua = $&i_shift_ua"
+echo "i_detect_ua = $&i_detect_ua"
 echo "i_vddd_bias_ua = $&i_vddd_bias_ua"
 echo "i_vddd_shift_ua = $&i_vddd_shift_ua"
+echo "i_vddd_detect_ua = $&i_vddd_detect_ua"
 echo "i_vddd_sequencer_ua = $&i_vddd_sequencer_ua"
+
+* report the CPU time of the analyses
+rusage time
 .endc
 .end

@@ -97,5 +97,8 @@ foreach channel 4 1
   echo "gain_margin_db = $&gmargin"
   alter vinj acmag = 0
 end
+
+* report the CPU time of the analyses
+rusage time
 .endc
 .end

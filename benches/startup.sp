@@ -1,5 +1,6 @@
 modrail start-up from a 10 us supply ramp
 .include benches/cosim/sequencer_cosim.spice
+.include benches/cosim/rtl_product.spice
 .include spice/modrail.spice
 .option method=gear reltol=1e-4 klu
 
@@ -21,8 +22,9 @@ vmode mode_src 0 0
 rmode mode_src slot_1us 1k
 
 * whole macro, with the sequencer RTL behind stdcell drivers
-xanalog vdd vddd 0 vref out1 out2 out3 out4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_analog
-xsequencer vddd 0 clk rst_n slot_1us bias_ok sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive ready sequencer_cosim
+xanalog vdd vddd 0 vref out1 out2 out3 out4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok force modrail_analog
+xdetect vdd vddd 0 clk force stop clock_detector
+xsequencer vddd 0 clk rst_n slot_1us bias_ok stop sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive ready sequencer_cosim
 
 * hold capacitors, starting empty and unloaded
 chold1 out1 esr1 1u
@@ -51,5 +53,8 @@ meas tran out1_end_v find v(out1) at=65.9u
 meas tran out2_end_v find v(out2) at=65.9u
 meas tran out3_end_v find v(out3) at=65.9u
 meas tran out4_end_v find v(out4) at=65.9u
+
+* report the CPU time of the analyses
+rusage time
 .endc
 .end

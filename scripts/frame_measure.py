@@ -13,7 +13,7 @@ from waveform import WaveformError, at, average, crossings, integral, load_table
 TARGETS = (1.0, 1.2, 1.5, 2.5)
 CHANNELS = len(TARGETS)
 BAND_PCT = 2.5
-DRIFT_LIMIT_V = 0.2e-3
+DRIFT_LIMIT_UV_PER_US = 25.0
 SETTLE_AFTER_S = 1.5e-6
 KICK_WINDOW_S = 200e-9
 SWITCH_TAIL_S = 62.5e-9
@@ -163,7 +163,7 @@ def measure(table, targets=TARGETS, after=None):
         raise WaveformError(f"table lacks {', '.join(missing)}")
 
     results = {"dc_error_pct": [], "ripple_mv": [], "settling_mv": [], "eao_excursion_v": [],
-               "end_of_slot_v": [], "drift_mv_per_frame": [], "kick_charge_pc": [], "kick_slots": []}
+               "end_of_slot_v": [], "drift_uv_per_us": [], "kick_charge_pc": [], "kick_slots": []}
     regulated = 0
     for channel in range(1, CHANNELS + 1):
         out = table[f"out{channel}"]
@@ -192,10 +192,14 @@ def measure(table, targets=TARGETS, after=None):
             results["settling_mv"].append(1e3 * max(errors))
 
         # Drift of the end-of-slot value over the last frames
-        ends = [at(time, out, slot[1]) for slot in own[-DRIFT_FRAMES:]]
-        drift = (ends[-1] - ends[0]) / (len(ends) - 1)
+        # It is read per microsecond, in which V/s and uV/us are the same number,
+        # because a frame's length follows the slot mode.
+        last_slots = own[-DRIFT_FRAMES:]
+        ends = [at(time, out, slot[1]) for slot in last_slots]
+        span = last_slots[-1][1] - last_slots[0][1]
+        drift = (ends[-1] - ends[0]) / span
         results["end_of_slot_v"].append(ends[-1])
-        results["drift_mv_per_frame"].append(1e3 * drift)
+        results["drift_uv_per_us"].append(drift)
 
         # Dip of EAO below its end-of-slot value early in the conduct phase
         if "xanalog.xcore.eao" in table:
@@ -224,7 +228,7 @@ def measure(table, targets=TARGETS, after=None):
             results["kick_slots"].append(len(charges))
             results["kick_charge_pc"].append(max(charges) if charges else 0.0)
 
-        if in_order[channel - 1] and within and abs(drift) < DRIFT_LIMIT_V:
+        if in_order[channel - 1] and within and abs(drift) < DRIFT_LIMIT_UV_PER_US:
             regulated += 1
 
     if 0 < len(results["settling_mv"]) < CHANNELS:
@@ -247,7 +251,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", nargs="?", help="wrdata table (default: $SIGNOFF_DIR/frame.txt)")
     parser.add_argument("--figures", default="regulated_channels,dc_error_pct,ripple_mv,settling_mv,"
-                        "drift_mv_per_frame,kick_charge_pc,kick_slots",
+                        "drift_uv_per_us,kick_charge_pc,kick_slots",
                         help="comma-separated figures to print")
     parser.add_argument("--after-us", type=float, help="measure only the slots that close after this time")
     args = parser.parse_args(argv)

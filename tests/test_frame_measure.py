@@ -58,13 +58,15 @@ def test_channels_in_reverse(tmp_path):
     assert backward["eao_excursion_v"] == pytest.approx(list(reversed(forward["eao_excursion_v"])), abs=1e-6)
 
 
-@pytest.mark.parametrize("creep, regulated", [(0.5, 3), (-0.5, 3), (0.1, 4)])
-def test_drift(tmp_path, creep, regulated):
-    print(f"creep of {creep} mV a frame on channel 3")
+@pytest.mark.parametrize("creep, slot_us, regulated", [(0.5, 2.0, 3), (-0.5, 2.0, 3), (0.1, 2.0, 4),
+                                                      (0.15, 2.0, 4), (0.15, 1.0, 3), (-0.15, 1.0, 3)])
+def test_drift(tmp_path, creep, slot_us, regulated):
+    print(f"creep of {creep} mV a frame of {4 * slot_us} us on channel 3")
     case = load_case("frame_known.json")
     case["creep_mv_per_frame"][2] = creep
+    case["slot_us"] = slot_us
     result = measured(case, tmp_path)
-    assert result["drift_mv_per_frame"][2] == pytest.approx(creep, rel=0.05)
+    assert result["drift_uv_per_us"][2] == pytest.approx(1e3 * creep / (4 * slot_us), rel=0.05)
     assert result["regulated_channels"] == regulated
 
 

@@ -1,5 +1,6 @@
 modrail frame with the pass device headroom, 2 us slots, 1 mA loads
 .include benches/cosim/sequencer_cosim.spice
+.include benches/cosim/rtl_frame.spice
 .include spice/modrail.spice
 .param slot_mode=0 iload=1m
 .param iload1={iload} iload2={iload} iload3={iload} iload4={iload}
@@ -12,7 +13,7 @@ save v(out1) v(out2) v(out3) v(out4) v(on1) v(on2) v(on3) v(on4) v(ready) v(xana
 + @n.xanalog.xcore.xpass.xmpass.nsg13_hv_pmos[vds] @n.xanalog.xcore.xpass.xmpass.nsg13_hv_pmos[vdss]
 + @n.xanalog.xcore.xpass.xmpass.nsg13_hv_pmos[ids]
 + v(xanalog.xcore.on1_h) v(xanalog.xcore.on1_hb) v(xanalog.xcore.on2_h) v(xanalog.xcore.on2_hb) v(xanalog.xcore.on3_h) v(xanalog.xcore.on3_hb) v(xanalog.xcore.on4_h) v(xanalog.xcore.on4_hb)
-tran 20n 84u uic
+tran 20n 64u uic
 
 * take the pass device's own operating point
 * The kit's PSP model gives vds as VSD for a PMOS, and vdss as its saturation voltage.

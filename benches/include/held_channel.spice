@@ -1,5 +1,8 @@
 * Channel held in phase C
 
+* The benches that include this file tie the clock detector's flag (FORCE) low, as
+* with the clock running, since the held controls stand in for the sequencer.
+
 * controls at VDDD level, channel 1 in phase C until the loop below moves on
 vsel1 sel1_src 0 {vddd}
 vsel2 sel2_src 0 0

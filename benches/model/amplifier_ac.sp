@@ -11,7 +11,7 @@ vreference vref_src 0 1.2
 rreference vref_src vref 1k
 
 xcore vdd vdd vdd vdd vdd vddd vddd 0 vref out1 out2 out3 out4 fb_amp1 fb_amp2 fb_amp3 fb_amp4 pre1 pre2 pre3 pre4 pregnd1 pregnd2 pregnd3 pregnd4
-+ sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_core
++ sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok 0 modrail_core
 
 * dividers, each feedback input offset to pass 1 mA on its channel
 xdiv1 out1 fb_div1 pre1 pregnd1 0 divider

@@ -9,7 +9,8 @@ vsupplyd vddd 0 {vddd}
 vreference vref_src 0 1.2
 rreference vref_src vref 1k
 
-xanalog vdd vddd 0 vref pin1 pin2 pin3 pin4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_analog
+* detector flag low, as with the clock running
+xanalog vdd vddd 0 vref pin1 pin2 pin3 pin4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok 0 modrail_analog
 
 * one frame of slot controls, 2 ns edges through the SoC driver resistance
 * Slot k runs from 2(k-1) us: phase A to 125 ns, phase B to 250 ns, phase C to its end.

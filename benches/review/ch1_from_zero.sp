@@ -1,5 +1,6 @@
 modrail frame, channel 1 charged from zero
 .include benches/cosim/sequencer_cosim.spice
+.include benches/cosim/rtl_product.spice
 .include spice/modrail.spice
 .param slot_mode=0 iload=1m
 .param iload1=10u iload2={iload} iload3={iload} iload4={iload}

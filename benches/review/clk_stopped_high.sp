@@ -1,5 +1,6 @@
 modrail frame, CLK stopped high for 40 us in mid-frame
 .include benches/cosim/sequencer_cosim.spice
+.include benches/cosim/rtl_product.spice
 .include spice/modrail.spice
 .param slot_mode=0 iload=1m
 .param iload1={iload} iload2={iload} iload3={iload} iload4={iload}

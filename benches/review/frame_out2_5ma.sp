@@ -1,5 +1,6 @@
 modrail frame, 2 us slots, OUT2 at 5 mA and the others at 1 mA
 .include benches/cosim/sequencer_cosim.spice
+.include benches/cosim/rtl_product.spice
 .include spice/modrail.spice
 .param slot_mode=0 iload=1m
 .param iload1={iload} iload2=5m iload3={iload} iload4={iload}

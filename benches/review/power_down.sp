@@ -1,5 +1,6 @@
 modrail power-down, VDD falling from 3.3 V to 0 in 10 us with VDDD held
 .include benches/cosim/sequencer_cosim.spice
+.include benches/cosim/rtl_product.spice
 .include spice/modrail.spice
 .param slot_mode=0 iload=10u
 .param iload1={iload} iload2={iload} iload3={iload} iload4={iload}

@@ -1,5 +1,6 @@
 modrail start-up with VDD rising 60 us after VDDD
 .include benches/cosim/sequencer_cosim.spice
+.include benches/cosim/rtl_product.spice
 .include spice/modrail.spice
 .option method=gear reltol=1e-4 klu
 
@@ -22,8 +23,9 @@ vmode mode_src 0 0
 rmode mode_src slot_1us 1k
 
 * whole macro, with the sequencer RTL behind stdcell drivers
-xanalog vdd vddd 0 vref out1 out2 out3 out4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_analog
-xsequencer vddd 0 clk rst_n slot_1us bias_ok sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive ready sequencer_cosim
+xanalog vdd vddd 0 vref out1 out2 out3 out4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok force modrail_analog
+xdetect vdd vddd 0 clk force stop clock_detector
+xsequencer vddd 0 clk rst_n slot_1us bias_ok stop sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive ready sequencer_cosim
 
 * hold capacitors, starting empty and unloaded
 chold1 out1 esr1 1u
