@@ -50,7 +50,7 @@ rtl_check: build/rtl/slot_sequencer.json
 	iverilog -g2012 -o build/rtl_tb/rtl.vvp -s logic_tb $(RTL) $(LOGIC_TB)
 	vvp -n build/rtl_tb/rtl.vvp | tee build/rtl_tb/rtl.log
 	grep -qx 'logic.failures = 0' build/rtl_tb/rtl.log
-	iverilog -g2012 -DFUNCTIONAL -o build/rtl_tb/netlist.vvp -s logic_tb build/rtl/slot_sequencer.v \
+	iverilog -g2012 -DFUNCTIONAL -DGATE_NETLIST -o build/rtl_tb/netlist.vvp -s logic_tb build/rtl/slot_sequencer.v \
 		$(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v $(LOGIC_TB)
 	vvp -n build/rtl_tb/netlist.vvp | tee build/rtl_tb/netlist.log
 	grep -qx 'logic.failures = 0' build/rtl_tb/netlist.log

@@ -9,6 +9,7 @@ module slot_sequencer #(
     input  logic       rst_n,
     input  logic       slot_1us,
     input  logic       bias_ok,
+    input  logic       stop,
     output logic [3:0] sel,
     output logic [3:0] on,
     output logic       eq,
@@ -19,6 +20,11 @@ module slot_sequencer #(
   // The counter starts on the edge after the release, and slot 1 opens one
   // edge after it stops, so READY rises on edge HOLD_CYCLES + 1.
   localparam int HOLD_LAST = HOLD_CYCLES - 3;
+
+  // Refuse a hold count that the 7-bit counter would wrap past
+  if (HOLD_CYCLES < 3 || HOLD_CYCLES > 130) begin : hold_range
+    $error("HOLD_CYCLES must lie between 3 and 130");
+  end
 
   logic       clear_n;
   logic [1:0] release_sync;
@@ -31,15 +37,24 @@ module slot_sequencer #(
   logic       short_slots;
   logic [2:0] cycle;
   logic       last_cycle;
-  logic [3:0] slot;
+  logic [1:0] channel;
+  logic [1:0] channel_next;
+  logic [3:0] slot_rise;
   logic [3:0] slot_fall;
+  logic [3:0] on_rise;
   logic       first_rise;
   logic       first_fall;
   logic       drive1_rise;
   logic       drive1_fall;
 
+  function automatic logic [3:0] decode(input logic [1:0] index);
+    return 4'b0001 << index;
+  endfunction
+
   // Assert the reset at once and release it through the synchroniser
-  assign clear_n = rst_n & bias_ok;
+  // STOP comes from the missing-clock detector and clears like RST_N, so the
+  // frozen slot never returns to the switches.
+  assign clear_n = rst_n & bias_ok & ~stop;
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) release_sync <= 2'b00;
@@ -70,34 +85,45 @@ module slot_sequencer #(
   assign start = hold_done & ~running;
 
   assign last_cycle = short_slots ? (cycle[1:0] == 2'b11) : (cycle == 3'b111);
+  assign channel_next = channel + 2'd1;
 
   // Step the slots
-  // The reset values are the hold: channel 1 selected and equalised, every switch open.
+  // The slot is held only in the binary channel counter, which has no illegal
+  // value. Every register below is reloaded from it at each of its edges, so an
+  // upset lasts one period at most, and SEL and ON are each the AND of a rising-edge
+  // and a falling-edge register, so no single upset can close two switches.
   always_ff @(posedge clk or negedge released) begin
     if (!released) begin
       running     <= 1'b0;
       short_slots <= 1'b0;
       cycle       <= 3'd0;
-      slot        <= 4'b0001;
+      channel     <= 2'd0;
+      slot_rise   <= 4'b0001;
+      on_rise     <= 4'b0000;
       first_rise  <= 1'b1;
       drive1_rise <= 1'b0;
-      on          <= 4'b0000;
-    end else if (start) begin
-      running     <= 1'b1;
+    end else if (!running) begin
+      running     <= start;
       short_slots <= mode_sync[1];
       cycle       <= 3'd0;
-      drive1_rise <= 1'b1;
-    end else if (running && last_cycle) begin
-      cycle       <= 3'd0;
-      slot        <= {slot[2:0], slot[3]};
+      channel     <= 2'd0;
+      slot_rise   <= 4'b0001;
+      on_rise     <= 4'b0000;
       first_rise  <= 1'b1;
-      drive1_rise <= slot[3];
-      on          <= 4'b0000;
-      if (slot[3]) short_slots <= mode_sync[1];
-    end else if (running) begin
-      cycle      <= cycle + 3'd1;
-      first_rise <= 1'b0;
-      on         <= first_rise ? slot : on;
+      drive1_rise <= start;
+    end else if (last_cycle) begin
+      cycle       <= 3'd0;
+      channel     <= channel_next;
+      slot_rise   <= decode(channel_next);
+      on_rise     <= 4'b0000;
+      first_rise  <= 1'b1;
+      drive1_rise <= channel_next == 2'd0;
+      if (channel == 2'd3) short_slots <= mode_sync[1];
+    end else begin
+      cycle       <= cycle + 3'd1;
+      slot_rise   <= decode(channel);
+      on_rise     <= decode(channel);
+      first_rise  <= 1'b0;
     end
   end
 
@@ -114,14 +140,15 @@ module slot_sequencer #(
       first_fall  <= 1'b0;
       drive1_fall <= 1'b0;
     end else begin
-      slot_fall   <= slot;
+      slot_fall   <= decode(channel);
       first_fall  <= first_rise;
       drive1_fall <= drive1_rise;
     end
   end
 
   // Only one input of each AND changes at any edge, so neither glitches
-  assign sel   = slot & slot_fall;
+  assign sel   = slot_rise & slot_fall;
+  assign on    = on_rise & slot_fall;
   assign eq    = first_rise & first_fall;
   assign ready = running;
 

@@ -10,7 +10,7 @@ import sys
 PORTS = [
     ("VDD", None), ("VSS", None),
     ("CLK", ("clk", 0)), ("RST_N", ("rst_n", 0)),
-    ("SLOT_1US", ("slot_1us", 0)), ("BIAS_OK", ("bias_ok", 0)),
+    ("SLOT_1US", ("slot_1us", 0)), ("BIAS_OK", ("bias_ok", 0)), ("STOP", ("stop", 0)),
     ("SEL1", ("sel", 0)), ("SEL2", ("sel", 1)), ("SEL3", ("sel", 2)), ("SEL4", ("sel", 3)),
     ("ON1", ("on", 0)), ("ON2", ("on", 1)), ("ON3", ("on", 2)), ("ON4", ("on", 3)),
     ("EQ", ("eq", 0)), ("DRIVE", ("drive", 0)), ("READY", ("ready", 0)),

@@ -15,6 +15,7 @@ module logic_tb;
   logic       rst_n;
   logic       slot_1us;
   logic       bias_ok;
+  logic       stop = 1'b0;
   real        load1 = 0.0;
   real        load2 = 0.0;
   real        load3 = 0.0;
@@ -31,6 +32,7 @@ module logic_tb;
   real        eao;
   real        pass_current;
 
+  logic upset = 1'b0;
   int failures = 0;
   int checks = 0;
   int samples = 0;
@@ -50,6 +52,7 @@ module logic_tb;
       .rst_n,
       .slot_1us,
       .bias_ok,
+      .stop,
       .load1,
       .load2,
       .load3,
@@ -85,7 +88,8 @@ module logic_tb;
   // bit keeps the time of its last change.
   task automatic note_change(input int index, input string name);
     changes[index]++;
-    if ($realtime > 0 && $realtime == last_change[index]) fail($sformatf("zero-width glitch on %s", name));
+    if ($realtime > 0 && $realtime == last_change[index] && !(upset && index >= 8))
+      fail($sformatf("zero-width glitch on %s", name));
     last_change[index] = $realtime;
   endtask
 
@@ -103,7 +107,10 @@ module logic_tb;
 
   // Check break-before-make at every output change
   // The check waits for #0 because outputs that change on one edge update in
-  // an order of the simulator's choosing within the time step.
+  // an order of the simulator's choosing within the time step. While a slot
+  // register is upset, a control may leave its select, DRIVE or EQ for up to one
+  // period, and EQ and DRIVE may glitch, so only the unknown, two-switch and
+  // READY checks apply then.
   always @(sel or on or eq or drive or ready) begin
     #0;
     if ($realtime > 0) begin
@@ -111,8 +118,8 @@ module logic_tb;
       if ((^{sel, on, eq, drive, ready}) === 1'bx)
         fail($sformatf("unknown output: sel %b on %b eq %b drive %b ready %b", sel, on, eq, drive, ready));
       if ($countones(on) > 1 || $countones(sel) > 1) fail($sformatf("sel %b on %b together", sel, on));
-      if ((on & ~sel) != 0) fail($sformatf("on %b without its select %b", on, sel));
-      if (on != 0 && (!drive || eq)) fail($sformatf("on %b with drive %b eq %b", on, drive, eq));
+      if (!upset && (on & ~sel) != 0) fail($sformatf("on %b without its select %b", on, sel));
+      if (!upset && on != 0 && (!drive || eq)) fail($sformatf("on %b with drive %b eq %b", on, drive, eq));
       if (!ready && (on != 0 || drive)) fail($sformatf("on %b drive %b while not ready", on, drive));
     end
   end
@@ -268,6 +275,250 @@ module logic_tb;
   int edges_before;
   realtime released_at;
 
+  // Stop the clock in slot 2 and raise STOP as the missing-clock detector would
+  // Phase 0, 1 and 2 are A, B and C. The run enters and leaves at the start of slot 1.
+  string phase_name[3] = '{"A", "B", "C"};
+  int stopped_changes[11];
+
+  task automatic stop_in_slot(input int phase, input logic level, input int periods);
+    string where;
+    logic [3:0] frozen_sel;
+    logic [3:0] frozen_on;
+    logic frozen_eq;
+    where = $sformatf("STOP in phase %s of slot 2 of %0d periods, clock stopped %0s", phase_name[phase], periods,
+                      level ? "high" : "low");
+    $display("logic_tb: %s", where);
+    check_slot(1, periods);
+
+    // Freeze the slot in the chosen phase at the chosen clock level
+    case (phase)
+      0: #20;
+      1: begin
+        after_fall();
+        #20;
+      end
+      default: begin
+        after_rise();
+        if (!level) after_fall();
+        #20;
+      end
+    endcase
+    checks++;
+    if (clk !== level) fail($sformatf("%s: the clock would stop at %b", where, clk));
+    clock_run = 1'b0;
+    frozen_sel = (phase == 0) ? 4'b0000 : 4'b0010;
+    frozen_on = (phase == 2) ? 4'b0010 : 4'b0000;
+    frozen_eq = phase == 1;
+    #1000 expect_outputs(frozen_sel, frozen_on, frozen_eq, phase != 0, 1'b1, {where, ", frozen"});
+
+    // Clear at once, with no clock
+    stop = 1'b1;
+    #1 expect_hold({where, ", at once"});
+    #10;
+    checks++;
+    if (pass_current != 0.0) fail($sformatf("%s: pass current %g A", where, pass_current));
+    level_at_reset = '{out1, out2, out3, out4};
+    foreach (changes[index]) stopped_changes[index] = changes[index];
+    edges_before = edges;
+
+    // Hold still while stopped
+    #5000;
+    expect_hold({where, ", 5 us later"});
+    expect_no_rise(where);
+    foreach (changes[index]) begin
+      checks++;
+      if (changes[index] != stopped_changes[index]) fail($sformatf("%s: output %0d changed while stopped", where, index));
+    end
+    checks++;
+    if (edges != edges_before) fail($sformatf("%s: the clock ran while it was stopped", where));
+
+    // Return through the synchroniser, STOP falling between edges a few periods after the clock
+    clock_run = 1'b1;
+    repeat (3) after_rise();
+    expect_hold({where, ", clock back, STOP still high"});
+    #37 stop = 1'b0;
+    released_at = $realtime;
+    expect_ready(3, {where, ", return"});
+    checks++;
+    if ($realtime - 10 - released_at > 3 * PERIOD)
+      fail($sformatf("%s: slot 1 opened %0.1f ns after STOP fell", where, $realtime - 10 - released_at));
+    check_frame(periods);
+  endtask
+
+  // Stop the clock in the power-on hold, which restarts with the release
+  // The hold had not ended, so the return counts the whole hold again as a RST_N pulse in the hold does.
+  task automatic stop_in_hold(input logic level, input logic mode);
+    string where;
+    where = $sformatf("STOP in the power-on hold, SLOT_1US %b, clock stopped %0s", mode, level ? "high" : "low");
+    $display("logic_tb: %s", where);
+    after_rise();
+    #20 bias_ok = 1'b0;
+    slot_1us = mode;
+    #2000 bias_ok = 1'b1;
+    repeat (40) after_rise();
+    if (!level) after_fall();
+    clock_run = 1'b0;
+    #1000 stop = 1'b1;
+    #1 expect_hold({where, ", at once"});
+    foreach (changes[index]) stopped_changes[index] = changes[index];
+    edges_before = edges;
+    #5000;
+    expect_hold({where, ", 5 us later"});
+    foreach (changes[index]) begin
+      checks++;
+      if (changes[index] != stopped_changes[index]) fail($sformatf("%s: output %0d changed while stopped", where, index));
+    end
+    checks++;
+    if (edges != edges_before) fail($sformatf("%s: the clock ran while it was stopped", where));
+    clock_run = 1'b1;
+    repeat (3) after_rise();
+    #37 stop = 1'b0;
+    expect_ready(97, {where, ", return"});
+    check_frame(mode ? 4 : 8);
+  endtask
+
+  // Upset one slot register in one phase of a slot, and see that it heals
+  // Registers 0, 1 and 2 are slot_rise, slot_fall and on_rise. On the RTL the
+  // value is deposited and holds until the register's next edge. On the netlist
+  // the flop outputs are forced across that edge and released 1 ns after it.
+  string register_name[3] = '{"slot_rise", "slot_fall", "on_rise"};
+
+  logic [3:0] upset_value;
+
+  task automatic upset_register(input int register, input logic [3:0] value);
+    upset_value = value;
+`ifdef GATE_NETLIST
+    // Bit 0 of slot_rise and slot_fall resets to one, which synthesis builds
+    // from a clearing flop between inverters, so that flop holds the complement.
+    case (register)
+      0: begin
+        force model.sequencer.\slot_rise[0]_reg .Q = ~upset_value[0];
+        force model.sequencer.\slot_rise[1]_reg .Q = upset_value[1];
+        force model.sequencer.\slot_rise[2]_reg .Q = upset_value[2];
+        force model.sequencer.\slot_rise[3]_reg .Q = upset_value[3];
+        @(posedge clk);
+        #1;
+        release model.sequencer.\slot_rise[0]_reg .Q;
+        release model.sequencer.\slot_rise[1]_reg .Q;
+        release model.sequencer.\slot_rise[2]_reg .Q;
+        release model.sequencer.\slot_rise[3]_reg .Q;
+      end
+      1: begin
+        force model.sequencer.\slot_fall[0]_reg .Q = ~upset_value[0];
+        force model.sequencer.\slot_fall[1]_reg .Q = upset_value[1];
+        force model.sequencer.\slot_fall[2]_reg .Q = upset_value[2];
+        force model.sequencer.\slot_fall[3]_reg .Q = upset_value[3];
+        @(negedge clk);
+        #1;
+        release model.sequencer.\slot_fall[0]_reg .Q;
+        release model.sequencer.\slot_fall[1]_reg .Q;
+        release model.sequencer.\slot_fall[2]_reg .Q;
+        release model.sequencer.\slot_fall[3]_reg .Q;
+      end
+      default: begin
+        force model.sequencer.\on_rise[0]_reg .Q = upset_value[0];
+        force model.sequencer.\on_rise[1]_reg .Q = upset_value[1];
+        force model.sequencer.\on_rise[2]_reg .Q = upset_value[2];
+        force model.sequencer.\on_rise[3]_reg .Q = upset_value[3];
+        @(posedge clk);
+        #1;
+        release model.sequencer.\on_rise[0]_reg .Q;
+        release model.sequencer.\on_rise[1]_reg .Q;
+        release model.sequencer.\on_rise[2]_reg .Q;
+        release model.sequencer.\on_rise[3]_reg .Q;
+      end
+    endcase
+`else
+    case (register)
+      0: begin
+        force model.sequencer.slot_rise = upset_value;
+        release model.sequencer.slot_rise;
+      end
+      1: begin
+        force model.sequencer.slot_fall = upset_value;
+        release model.sequencer.slot_fall;
+      end
+      default: begin
+        force model.sequencer.on_rise = upset_value;
+        release model.sequencer.on_rise;
+      end
+    endcase
+`endif
+  endtask
+
+  // Enter 10 ns after the edge that opens the slot, leave 10 ns after the next slot opens
+  task automatic upset_slot(input int channel, input int register, input logic [3:0] value, input int phase,
+                            input int periods);
+    realtime opened_at;
+    logic [3:0] here;
+    logic [3:0] previous;
+    logic [3:0] rise_value;
+    logic [3:0] fall_value;
+    logic [3:0] on_value;
+    opened_at = $realtime - 10;
+    here = 4'b0001 << (channel - 1);
+    previous = 4'b0001 << ((channel + 2) % 4);
+    case (phase)
+      0: begin
+        #20;
+        rise_value = here;
+        fall_value = previous;
+        on_value = 4'b0000;
+      end
+      1: begin
+        after_fall();
+        #20;
+        rise_value = here;
+        fall_value = here;
+        on_value = 4'b0000;
+      end
+      default: begin
+        after_rise();
+        #20;
+        rise_value = here;
+        fall_value = here;
+        on_value = here;
+      end
+    endcase
+    case (register)
+      0: rise_value = value;
+      1: fall_value = value;
+      default: on_value = value;
+    endcase
+
+    // Upset, and check that the outputs follow the upset register
+    upset = 1'b1;
+    fork
+      upset_register(register, value);
+      begin
+        #0.5;
+        checks++;
+        if (sel !== (rise_value & fall_value) || on !== (on_value & fall_value))
+          fail($sformatf("%s %b in phase %s of slot %0d did not reach the outputs: sel %b on %b", register_name[register],
+                         value, phase_name[phase], channel, sel, on));
+      end
+    join
+    #(opened_at + periods * PERIOD + 10 - $realtime);
+    upset = 1'b0;
+  endtask
+
+  task automatic upset_cases(input int periods);
+    int channel;
+    int cases;
+    channel = 1;
+    cases = 0;
+    for (int register = 0; register < 3; register++)
+      for (int value = 0; value < 16; value++)
+        if ($countones(4'(value)) != 1) begin
+          upset_slot(channel, register, 4'(value), (cases + register) % 3, periods);
+          for (int slot = 1; slot <= 4; slot++) check_slot((channel + slot - 1) % 4 + 1, periods);
+          channel = channel % 4 + 1;
+          cases++;
+        end
+    for (int slot = channel; slot <= 4 && channel != 1; slot++) check_slot(slot, periods);
+    $display("logic_tb: %0d upsets of the slot registers, %0d checks so far", cases, checks);
+  endtask
+
   initial begin
     $display("logic_tb: power-on hold");
     rst_n = 1'b0;
@@ -420,6 +671,28 @@ module logic_tb;
     expect_ready(97, "RST_N released in the hold");
     check_frame(8);
 
+    // Stop the clock in each phase, with 2 us and then 1 us slots
+    for (int phase = 0; phase < 3; phase++) stop_in_slot(phase, phase != 1, 8);
+    stop_in_slot(2, 1'b0, 8);
+    check_slot(1, 8);
+    fork
+      check_slot(2, 8);
+      #300 slot_1us = 1'b1;
+    join
+    check_slot(3, 8);
+    check_slot(4, 8);
+    check_frame(4);
+    for (int phase = 0; phase < 3; phase++) stop_in_slot(phase, phase != 1, 4);
+    stop_in_slot(2, 1'b0, 4);
+
+    // Upset every slot register with each value that is not one-hot, the phase turning from case to case
+    $display("logic_tb: slot register upsets");
+    upset_cases(4);
+
+    // Stop the clock in the power-on hold, with 1 us and then 2 us slots
+    stop_in_hold(1'b1, 1'b1);
+    stop_in_hold(1'b0, 1'b0);
+
     checks++;
     if (checks < 1000) fail($sformatf("only %0d checks made", checks));
     $display("logic_tb: %0d checks of the outputs, %0d samples of the model", checks, samples);
@@ -429,7 +702,7 @@ module logic_tb;
 
   // Stop a run that hangs
   initial begin
-    #2ms;
+    #4ms;
     $display("FAIL at %0.1f ns: time-out", $realtime);
     $finish;
   end

@@ -84,6 +84,7 @@ module reset_tb;
         .rst_n(rst_n[index]),
         .slot_1us(1'b0),
         .bias_ok(bias_ok[index]),
+        .stop(1'b0),
         .sel,
         .on,
         .eq,
