@@ -8,13 +8,13 @@ PYTHON ?= python3
 
 RTL := rtl/slot_sequencer.sv
 
-.PHONY: all rtl cosim gds picture rtl_check logic test clean signoff crossings crossing-loop crossing-frame review flow datasheet-plots model-records
+.PHONY: FORCE all rtl cosim gds picture rtl_check logic test clean signoff crossings crossing-loop crossing-frame review flow datasheet-plots model-records
 
 all: rtl cosim gds
 
 rtl: build/rtl/slot_sequencer.spice build/rtl/sg13g2_stdcell.spice
 
-cosim: build/cosim/sequencer_cosim.so
+cosim: build/cosim/sequencer_cosim.so build/cosim/sequencer_cosim_frame.so
 
 gds: build/gds/erramp.gds
 
@@ -41,6 +41,22 @@ build/cosim/sequencer_cosim.so: $(RTL) benches/cosim/sequencer_cosim.v
 	mkdir -p build/cosim
 	cd build/cosim && ngspice -b vlnggen ../../benches/cosim/sequencer_cosim.v ../../$(RTL) >vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	@test -f $@ || { tail -20 build/cosim/vlnggen.log; echo "vlnggen wrote no $@" >&2; exit 1; }
+
+# Build the frame benches' library with a shorter hold, at least 3 periods since the count wraps below that
+# The stamp file holds the count, so that a new FRAME_HOLD_CYCLES rebuilds the library.
+FRAME_HOLD_CYCLES ?= 16
+build/cosim/frame_hold_cycles: FORCE
+	@test "$(FRAME_HOLD_CYCLES)" -ge 3 -a "$(FRAME_HOLD_CYCLES)" -le 130 2>/dev/null || { echo "FRAME_HOLD_CYCLES = $(FRAME_HOLD_CYCLES), not 3 to 130" >&2; exit 1; }
+	@mkdir -p build/cosim
+	@echo $(FRAME_HOLD_CYCLES) | cmp -s - $@ || echo $(FRAME_HOLD_CYCLES) >$@
+
+build/cosim/sequencer_cosim_frame.so: $(RTL) benches/cosim/sequencer_cosim_frame.v build/cosim/frame_hold_cycles
+	rm -rf build/cosim/sequencer_cosim_frame_obj_dir $@
+	mkdir -p build/cosim
+	cd build/cosim && ngspice -b vlnggen -GHOLD_CYCLES=$(FRAME_HOLD_CYCLES) ../../benches/cosim/sequencer_cosim_frame.v ../../$(RTL) >vlnggen_frame.log 2>&1 || { tail -20 vlnggen_frame.log; exit 1; }
+	@test -f $@ || { tail -20 build/cosim/vlnggen_frame.log; echo "vlnggen wrote no $@" >&2; exit 1; }
+
+FORCE:
 
 # Run the logic bench on the RTL and on the synthesised netlist
 STDCELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog

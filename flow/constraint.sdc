@@ -21,12 +21,12 @@ set io_delay [expr {$clk_period * $clk_io_pct}]
 set_input_delay $io_delay -clock $clk_name [get_ports slot_1us]
 set_output_delay $io_delay -clock $clk_name [all_outputs]
 
-# RST_N and BIAS_OK change with no relation to CLK. They clear registers at
-# once, and each release meets either the first stage of a synchroniser or a
+# RST_N, BIAS_OK and STOP change with no relation to CLK. They clear registers
+# at once, and each release meets either the first stage of a synchroniser or a
 # register whose D already equals its reset value, so their paths are false.
 # The input delay only keeps check_setup clean.
-set_input_delay $io_delay -clock $clk_name [get_ports {rst_n bias_ok}]
-set_false_path -from [get_ports {rst_n bias_ok}]
+set_input_delay $io_delay -clock $clk_name [get_ports {rst_n bias_ok stop}]
+set_false_path -from [get_ports {rst_n bias_ok stop}]
 
 # Derate cells and nets by 5 % both ways
 set_timing_derate -early 0.95 -cell_delay

@@ -73,13 +73,24 @@ figure() {
   echo "$value"
 }
 
-# Logic bench around the model, on the RTL
+# Logic bench around the model, on the RTL and on the synthesised netlist
+# The netlist run upsets the slot flops by their instance names.
 compile logic_rtl logic_tb "$rtl" "$model" "$benches/logic_tb.sv"
 run logic_rtl
-failures=$(figure logic_rtl '^logic\.failures' '^logic\.failures = ([0-9]+)$') || exit 1
+rtl_failures=$(figure logic_rtl '^logic\.failures' '^logic\.failures = ([0-9]+)$') || exit 1
 checks=$(figure logic_rtl '^logic_tb: .* checks of the outputs' '^logic_tb: ([0-9]+) checks of the outputs, .*$') || exit 1
 [ "$checks" -gt 0 ] || die "logic_rtl made no check"
-say "logic bench: $checks checks, $failures failures"
+say "logic bench on the RTL: $checks checks, $rtl_failures failures"
+
+compile logic_netlist logic_tb -DFUNCTIONAL -DGATE_NETLIST "$netlist" "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" \
+  "$model" "$benches/logic_tb.sv"
+run logic_netlist
+netlist_failures=$(figure logic_netlist '^logic\.failures' '^logic\.failures = ([0-9]+)$') || exit 1
+checks=$(figure logic_netlist '^logic_tb: .* checks of the outputs' \
+  '^logic_tb: ([0-9]+) checks of the outputs, .*$') || exit 1
+[ "$checks" -gt 0 ] || die "logic_netlist made no check"
+say "logic bench on the netlist: $checks checks, $netlist_failures failures"
+failures=$((rtl_failures + netlist_failures))
 
 # Reset test on the RTL and on the synthesised netlist
 compile reset_rtl reset_tb "$rtl" "$benches/reset_tb.sv"

@@ -72,26 +72,32 @@ def test_logic_bench_passes(tmp_path):
     pytest.param([("  always_ff @(posedge clk or negedge bias_ok) begin\n    if (!bias_ok) hold_done",
                    "  always_ff @(posedge clk or negedge clear_n) begin\n    if (!clear_n) hold_done")],
                  "warm reset: READY not up", id="warm_reset_repeats_hold"),
-    pytest.param([("      if (slot[3]) short_slots <= mode_sync[1];\n", "      short_slots <= mode_sync[1];\n")],
+    pytest.param([("      if (channel == 2'd3) short_slots <= mode_sync[1];\n", "      short_slots <= mode_sync[1];\n")],
                  "slot 3 of 8 periods", id="slot_1us_taken_in_frame"),
     pytest.param([("always_ff @(posedge clk or negedge released) begin\n    if (!released) begin\n",
                    "always_ff @(posedge clk) begin\n    if (!released) begin\n"),
                   ("always_ff @(negedge clk or negedge released) begin",
                    "always_ff @(negedge clk) begin")],
                  "after RST_N with the clock stopped", id="reset_waits_for_clock"),
-    pytest.param([("assign clear_n = rst_n & bias_ok;", "assign clear_n = rst_n;")],
+    pytest.param([("assign clear_n = rst_n & bias_ok & ~stop;", "assign clear_n = rst_n & ~stop;")],
                  "at once after BIAS_OK falls", id="bias_ok_leaves_slot_flops"),
-    pytest.param([("      on          <= 4'b0000;\n      if (slot[3])",
-                   "      on          <= {slot[2:0], slot[3]};\n      if (slot[3])")],
-                 "without its select", id="switch_closes_in_phase_a"),
-    pytest.param([("  assign sel   = slot & slot_fall;",
+    pytest.param([("      on_rise     <= 4'b0000;\n      first_rise  <= 1'b1;\n      drive1_rise <= channel_next",
+                   "      on_rise     <= decode(channel_next);\n      first_rise  <= 1'b1;\n      drive1_rise <= channel_next")],
+                 "with drive 1 eq 1", id="switch_closes_in_phase_b"),
+    pytest.param([("  assign sel   = slot_rise & slot_fall;",
                    "  logic pulse = 1'b0;\n  initial begin\n    #50060 pulse = 1'b1;\n    #0 pulse = 1'b0;\n  end\n"
-                   "  assign sel   = (slot & slot_fall) ^ {3'b000, pulse};")],
+                   "  assign sel   = (slot_rise & slot_fall) ^ {3'b000, pulse};")],
                  "zero-width glitch on sel[0]", id="zero_width_glitch"),
     pytest.param([("  assign ready = running;", "  assign ready = 1'b0;")],
                  "A while READY is low", id="ready_never_up"),
-    pytest.param([("      on         <= first_rise ? slot : on;\n", "      on         <= 4'b0000;\n")],
+    pytest.param([("      on_rise     <= decode(channel);\n", "      on_rise     <= 4'b0000;\n")],
                  "OUT1 at 0.97", id="switches_never_close"),
+    pytest.param([("      slot_fall   <= decode(channel);\n", "      slot_fall   <= slot_rise;\n")],
+                 "sel 0101 on 0100 together", id="falling_register_copies_rising"),
+    pytest.param([("assign clear_n = rst_n & bias_ok & ~stop;", "assign clear_n = rst_n & bias_ok;")],
+                 "STOP in phase A of slot 2 of 8 periods, clock stopped high, at once", id="stop_ignored"),
+    pytest.param([("      drive1_rise <= start;\n", "      drive1_rise <= 1'b0;\n")],
+                 "phase B", id="slot_1_without_drive"),
 ])
 def test_logic_bench_counts_mutants(tmp_path, edits, message):
     print(f"logic bench on a mutant, expecting '{message}'")
@@ -193,7 +199,7 @@ def test_runner_fails_on_garbled_figure(tmp_path):
 
 def test_runner_fails_on_compile_error(tmp_path):
     print("runner with RTL that does not compile")
-    rtl = mutant(tmp_path, ("  assign sel   = slot & slot_fall;", "  assign sel   = slot & ;"))
+    rtl = mutant(tmp_path, ("  assign sel   = slot_rise & slot_fall;", "  assign sel   = slot_rise & ;"))
     status, lines, errors = run_runner(tmp_path, "--rtl", rtl)
     assert status != 0
     assert lines == []

@@ -40,7 +40,7 @@ def test_sequencer_passes(tmp_path):
     # READY one edge early
     ("HOLD_CYCLES - 3", "HOLD_CYCLES - 4"),
     # slot 1 without its break after the hold
-    ("      slot_fall   <= 4'b0000;\n", "      slot_fall   <= slot;\n"),
+    ("      slot_fall   <= 4'b0000;\n", "      slot_fall   <= decode(channel);\n"),
     # switches opened by the clock, not at once
     ("  always_ff @(posedge clk or negedge released) begin\n    if (!released) begin\n",
      "  always_ff @(posedge clk) begin\n    if (!released) begin\n"),

@@ -11,6 +11,8 @@ vbias bias_src 0 pwl(0 0 0.5u 0 0.502u {vddd})
 rbias bias_src logic_bias_ok 1k
 vmode mode_src 0 0
 rmode mode_src logic_slot_1us 1k
+vstop stop_src 0 0
+rstop stop_src logic_stop 1k
 
 * sequencer on its own supply, loaded like the macro
 vsupplylogic logic_vddd 0 {vddd}

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module sequencer_cosim (
-    input  logic [3:0]  in,
+    input  logic [4:0]  in,
     output logic [10:0] out
 );
 
@@ -13,6 +13,7 @@ module sequencer_cosim (
       .rst_n   (in[1]),
       .slot_1us(in[2]),
       .bias_ok (in[3]),
+      .stop    (in[4]),
       .sel     (out[3:0]),
       .on      (out[7:4]),
       .eq      (out[8]),

@@ -4,7 +4,7 @@
 * logic's own current can be read apart.
 
 * stdcell netlist, driven from the bench's logic_ control nodes
-xsequencerlogic logic_vddd 0 logic_clk logic_rst_n logic_slot_1us logic_bias_ok
+xsequencerlogic logic_vddd 0 logic_clk logic_rst_n logic_slot_1us logic_bias_ok logic_stop
 + logic_sel1 logic_sel2 logic_sel3 logic_sel4 logic_on1 logic_on2 logic_on3 logic_on4
 + logic_eq logic_drive logic_ready slot_sequencer
 
