@@ -17,6 +17,8 @@ module model_tb #(
   logic       rst_n = 1'b0;
   logic       bias_ok = 1'b0;
   logic       slot_1us = 1'b0;
+  logic       stop = 1'b0;
+  logic       clock_run = 1'b1;
   real        load1 = 0.0;
   real        load2 = 0.0;
   real        load3 = 0.0;
@@ -35,6 +37,8 @@ module model_tb #(
 
   real        stop_us;
   real        sample_ns;
+  real        clock_off_us;
+  real        clock_on_us;
   string      table_path;
   int         table_file;
 
@@ -50,6 +54,7 @@ module model_tb #(
       .rst_n,
       .slot_1us,
       .bias_ok,
+      .stop,
       .load1,
       .load2,
       .load3,
@@ -67,8 +72,21 @@ module model_tb #(
       .pass_current
   );
 
-  // Run the 4 MHz clock
-  always #(PERIOD_NS / 2) clk = ~clk;
+  // Run the 4 MHz clock, which +clock_off_us and +clock_on_us can stop for a while
+  always #(PERIOD_NS / 2) if (clock_run) clk = ~clk;
+
+  // Raise STOP 1 us into a stop and drop it 0.5 us after the clock returns, as the missing-clock detector would
+  initial begin
+    if ($value$plusargs("clock_off_us=%f", clock_off_us)) begin
+      if (!$value$plusargs("clock_on_us=%f", clock_on_us) || clock_on_us <= clock_off_us + 1.0)
+        $fatal(1, "model_tb: +clock_off_us needs +clock_on_us more than 1 us later");
+      #(clock_off_us * 1000.0) clock_run = 1'b0;
+      #1000.0 stop = 1'b1;
+      #((clock_on_us - clock_off_us - 1.0) * 1000.0) clock_run = 1'b1;
+      #500.0 stop = 1'b0;
+      $display("model_tb: clock stopped from %0.3f to %0.3f us", clock_off_us, clock_on_us);
+    end
+  end
 
   // Load each output from READY, fading out below 0.2 V as a real load would
   function automatic real load_at(input real current, input real voltage);
