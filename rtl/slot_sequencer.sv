@@ -88,10 +88,10 @@ module slot_sequencer #(
   assign channel_next = channel + 2'd1;
 
   // Step the slots
-  // The slot is held only in the binary channel counter, which has no illegal
-  // value. Every register below is reloaded from it at each of its edges, so an
-  // upset lasts one period at most, and SEL and ON are each the AND of a rising-edge
-  // and a falling-edge register, so no single upset can close two switches.
+  // The slot lives only in the binary channel counter, which has no illegal
+  // value. The registers that build SEL and ON are reloaded from it at each of
+  // their edges, and each control is the AND of a rising-edge and a falling-edge
+  // register loaded apart, so one upset register cannot close two switches.
   always_ff @(posedge clk or negedge released) begin
     if (!released) begin
       running     <= 1'b0;
