@@ -161,6 +161,24 @@ def test_runner_sums_both_reset_runs(tmp_path):
     assert "reset test: 6 unknown outputs on the RTL" in errors
 
 
+def test_runner_counts_netlist_failures(tmp_path):
+    # ON3 is rewired to slot_fall[2] alone, so it closes in phase B while EQ is high
+    print("runner with a netlist whose ON3 gate reads slot_fall[2] twice")
+    netlist_files()
+    with open(NETLIST) as handle:
+        text = handle.read()
+    pins = re.findall(r"\.[A-Z]+\(on_rise\[2\]\)", text)
+    gate_pins = [pin for pin in pins if not pin.startswith(".Q(")]
+    assert len(gate_pins) == 1, pins
+    broken = tmp_path / "slot_sequencer.v"
+    broken.write_text(text.replace(gate_pins[0], gate_pins[0].replace("on_rise", "slot_fall")))
+    status, lines, errors = run_runner(tmp_path, "--netlist", str(broken))
+    assert status == 0, errors[-2000:]
+    assert re.search(r"logic bench on the RTL: \d+ checks, 0 failures", errors), errors[-2000:]
+    assert re.search(r"logic bench on the netlist: \d+ checks, [1-9]\d* failures", errors), errors[-2000:]
+    assert lines[0] != "failures = 0"
+
+
 def test_runner_fails_without_netlist(tmp_path):
     print("runner with a missing netlist")
     status, lines, errors = run_runner(tmp_path, "--netlist", str(tmp_path / "slot_sequencer.v"))
