@@ -44,7 +44,7 @@ The RTL is upset by a force released at once, so the register holds the value un
 | sequencer_cosim block bench at typ, product library | READY 96.5 periods after BIAS_OK; ON and DRIVE low and READY low 0.54 ns after STOP rises; READY 2.5 periods after STOP falls; ON1 first, 250 ns after READY, phase B 125 ns |
 | Same deck with benches/cosim/rtl_frame.spice (FRAME_HOLD_CYCLES 16) | READY 16.5 periods after BIAS_OK; STOP and return figures as above |
 | `signoff sim benches/blocks/blocks.toml sequencer --corner typ`, transistor netlist with the STOP pin | stopped at 16.0 us, in the hold, with a time step too small at logic_clk, the failure that the tool notes record for this bench |
-| `make test` | 186 passed and the listed miss (reset without power-on) failed as expected, in 686 s, of which about 530 s were logic bench runs at 27 to 55 s each |
+| `make test` | 186 passed and the listed miss (reset without power-on) failed as expected, in 686 s, most of it in the logic bench runs of 27 to 55 s each |
 | `make flow` | 0 routing and 0 antenna violations; setup slack 73.47 ns (slow) and 74.21 ns (fast); hold slack 0.350 ns (slow) and 0.117 ns (fast); 114 cells after the flow's synthesis, 35 of them flops, 157 placed cells |
 
 The two block bench runs were made by hand with ngspice in a folder of their own, with the typ corner of benches/blocks/blocks.toml (tt models, 27 C, VDDD 1.2 V, xtrtol 7), because no sign-off configuration lists that deck. Its RST_N pulse at 40.3 us is aimed at channel 4 with the product hold, so with the frame library it falls in another slot and reset_open_ns measures a later ON4 edge.
