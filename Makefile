@@ -8,13 +8,13 @@ PYTHON ?= python3
 
 RTL := rtl/slot_sequencer.sv
 
-.PHONY: all rtl cosim gds picture rtl_check logic test clean signoff crossings crossing-loop crossing-frame review flow datasheet-plots model-records
+.PHONY: FORCE all rtl cosim gds picture rtl_check logic test clean signoff crossings crossing-loop crossing-frame review flow datasheet-plots model-records
 
 all: rtl cosim gds
 
 rtl: build/rtl/slot_sequencer.spice build/rtl/sg13g2_stdcell.spice
 
-cosim: build/cosim/sequencer_cosim.so
+cosim: build/cosim/sequencer_cosim.so build/cosim/sequencer_cosim_frame.so
 
 gds: build/gds/erramp.gds
 
@@ -42,6 +42,22 @@ build/cosim/sequencer_cosim.so: $(RTL) benches/cosim/sequencer_cosim.v
 	cd build/cosim && ngspice -b vlnggen ../../benches/cosim/sequencer_cosim.v ../../$(RTL) >vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	@test -f $@ || { tail -20 build/cosim/vlnggen.log; echo "vlnggen wrote no $@" >&2; exit 1; }
 
+# Build the frame benches' library with a shorter hold, at least 3 periods since the count wraps below that
+# The stamp file holds the count, so that a new FRAME_HOLD_CYCLES rebuilds the library.
+FRAME_HOLD_CYCLES ?= 16
+build/cosim/frame_hold_cycles: FORCE
+	@test "$(FRAME_HOLD_CYCLES)" -ge 3 -a "$(FRAME_HOLD_CYCLES)" -le 130 2>/dev/null || { echo "FRAME_HOLD_CYCLES = $(FRAME_HOLD_CYCLES), not 3 to 130" >&2; exit 1; }
+	@mkdir -p build/cosim
+	@echo $(FRAME_HOLD_CYCLES) | cmp -s - $@ || echo $(FRAME_HOLD_CYCLES) >$@
+
+build/cosim/sequencer_cosim_frame.so: $(RTL) benches/cosim/sequencer_cosim_frame.v build/cosim/frame_hold_cycles
+	rm -rf build/cosim/sequencer_cosim_frame_obj_dir $@
+	mkdir -p build/cosim
+	cd build/cosim && ngspice -b vlnggen -GHOLD_CYCLES=$(FRAME_HOLD_CYCLES) ../../benches/cosim/sequencer_cosim_frame.v ../../$(RTL) >vlnggen_frame.log 2>&1 || { tail -20 vlnggen_frame.log; exit 1; }
+	@test -f $@ || { tail -20 build/cosim/vlnggen_frame.log; echo "vlnggen wrote no $@" >&2; exit 1; }
+
+FORCE:
+
 # Run the logic bench on the RTL and on the synthesised netlist
 STDCELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
 LOGIC_TB := rtl/model/modrail_model.sv benches/logic/logic_tb.sv
@@ -50,7 +66,7 @@ rtl_check: build/rtl/slot_sequencer.json
 	iverilog -g2012 -o build/rtl_tb/rtl.vvp -s logic_tb $(RTL) $(LOGIC_TB)
 	vvp -n build/rtl_tb/rtl.vvp | tee build/rtl_tb/rtl.log
 	grep -qx 'logic.failures = 0' build/rtl_tb/rtl.log
-	iverilog -g2012 -DFUNCTIONAL -o build/rtl_tb/netlist.vvp -s logic_tb build/rtl/slot_sequencer.v \
+	iverilog -g2012 -DFUNCTIONAL -DGATE_NETLIST -o build/rtl_tb/netlist.vvp -s logic_tb build/rtl/slot_sequencer.v \
 		$(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v $(LOGIC_TB)
 	vvp -n build/rtl_tb/netlist.vvp | tee build/rtl_tb/netlist.log
 	grep -qx 'logic.failures = 0' build/rtl_tb/netlist.log
