@@ -9,7 +9,7 @@ vddd VDDD 0 pwl(0 0 30u 0 40u {vddd} 60u {vddd} 61u 0)
 rin VDDD IN 1k
 cin IN 0 5f
 
-xdut VDDD VDD 0 IN OUT OUTB levelshift
+xdut VDDD VDD 0 IN OUT OUTB 0 levelshift
 cout OUT 0 2p
 coutb OUTB 0 2p
 

@@ -10,7 +10,7 @@ vin INS 0 pwl(0 0 50n 0 52n {vddd} 150n {vddd} 152n 0)
 rin INS IN 1k
 
 * switch gates of one channel as the load
-xdut VDDD VDD 0 IN OUT OUTB levelshift
+xdut VDDD VDD 0 IN OUT OUTB 0 levelshift
 cout OUT 0 2p
 coutb OUTB 0 2p
 

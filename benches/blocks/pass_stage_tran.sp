@@ -13,8 +13,8 @@ vdrvdrv DRIVES 0 pwl(0 0 250n 0 252n {vddd} 1.8u {vddd} 1.802u 0)
 rdrive DRIVES DRIVEL 1k
 
 * level shifters for channel 4 and DRIVE
-xlson4 VDDD VDD 0 ON4L ON4 ON4B levelshift
-xlsdrive VDDD VDD 0 DRIVEL DRIVE DRIVEB levelshift
+xlson4 VDDD VDD 0 ON4L ON4 ON4B 0 levelshift
+xlsdrive VDDD VDD 0 DRIVEL DRIVE DRIVEB 0 levelshift
 
 * other channels held open
 von1 ON1 0 0
