@@ -73,7 +73,7 @@ meas tran stop_min_powered min v(STOP) from=3u to=4.1u
 meas tran flag_max_running max v(FLAG) from=6u to=9.87u
 meas tran stop_max_running max v(STOP) from=6u to=9.87u
 meas tran flag_max_restarted max v(FLAG) from=13u to=15u
-meas tran flag_max_last_run max v(FLAG) from=18u to=19.5u
+meas tran flag_max_last_run max v(FLAG) from=18u to=19.2u
 
 * clock stopped high, last edge at 9.876 us
 meas tran flag_rise_stop_high when v(FLAG)=$&hout rise=1 td=9.876u
