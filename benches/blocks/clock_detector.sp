@@ -36,6 +36,11 @@ rclk CLKS CLK 100
 
 xdut VDD VDDD 0 CLK FLAG STOP clock_detector
 
+* start the timers at 0 V
+* With every supply at 0 V the timer nodes have no DC path, and the operating
+* point of one mismatch sample at slow_cold failed with a singular matrix at T2.
+.ic v(xdut.T1)=0 v(xdut.T2)=0
+
 * FLAG drives the FORCE inputs of ten level shifters, each behind 20 fF of wire
 xls1 VDDDL VDDL 0 0 O1 OB1 FLAG levelshift
 xls2 VDDDL VDDL 0 0 O2 OB2 FLAG levelshift
