@@ -3,12 +3,14 @@
 
 * VGS over R reference
 * I = VGS(xm1) / R, about 0.45 uA. VGS falls with temperature as the rhigh falls,
-* and the timers below trip at an inverter threshold, so the timeout spreads
+* and the timers below trip at a NOR threshold, so the timeout spreads
 * less than R alone.
+* 2u/4u: long channel for the match of the mirror copies below
 xmp1 P P VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp2 D P VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 1u/2u: weak inversion at 0.45 uA, gm times R about 20, and a small gate on G
 xm1 D G VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2u/1u follower: only passes the reference current
 xm2 P D G VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * ten 0.5u/50u rhigh, 1.48 Mohm at typ
 xr1 G R1 VSS rhigh w=0.5u l=50u b=0
@@ -30,7 +32,7 @@ xcd D VSS cap_cmim w=14u l=14u
 * start-up
 * The weak stack lifts S until xs2 sees the reference current on G, and xs3
 * pulls P down while S is high. xs3 is weak on purpose: a 1u/2u pulled P to
-* 0.19 V at slow_cold, where M2 had no drain voltage left and the reference
+* 0.19 V at slow_cold, where xm2 had no drain voltage left and the reference
 * stayed off with the start-up on.
 xs1_1 S1 VSS VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs1_2 S2 VSS S1 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -54,6 +56,7 @@ xmin CK CLK VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * T1 ramps while CLK is low and T2 while CLK is high, each from the
 * reference current, and each is emptied in the other half of the clock.
 xmt1 T1 P VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 4u: empties T1 from VDD within tens of ns with 1.08 V on its gate
 xmd1 T1 CLK VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmt2 T2 P VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmd2 T2 CK VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
