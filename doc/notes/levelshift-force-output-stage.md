@@ -46,3 +46,5 @@ With FORCE tied low, levelshift_tran and levelshift_absent at typ, and levelshif
 | t_release_after_vddd_off (levelshift_absent) | 228 ns | 229 ns | | |
 
 The static currents of both benches and every output level of levelshift_absent are the same to the digits printed.
+
+levelshift_absent was also run on the new file at slow_cold and, with five mismatch samples, at ss_3v6_cold (benches/crossings/crossings.toml). OUT stayed below 8.4 mV during the ramp and near 0 V with VDDD absent, rose to VDD once VDDD was up in every sample, and fell 89 ns (slow_cold) and 11 to 20 ns (ss_3v6_cold) after VDDD was removed.
