@@ -83,8 +83,9 @@ build/gds/erramp.gds: scripts/layout_erramp.py spice/erramp.spice
 picture: build/gds/erramp.gds
 	$(PYTHON) scripts/layout_png.py $< doc/erramp_layout.png
 
+# Run the tests on every core, since the logic bench cases run Icarus for up to a minute each
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 # Route the sequencer on the stock flow and time it at slow and fast
 flow: rtl

@@ -21,6 +21,6 @@ if [ ! -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ]; then
 fi
 
 # Install the Python packages that the scripts and tests import
-python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest klayout
+python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest pytest-xdist klayout
 python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
 echo "install: tools and Python packages present"
