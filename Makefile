@@ -127,3 +127,9 @@ crossing-loop: all
 # Frame bench with the pass device headroom at ss, 3.0 V and 105 C, outside CI
 crossing-frame: all
 	signoff sim benches/crossings/crossings.toml frame_headroom --corner ss_3v0_hot --schematic --samples 0 -j 1 --out build/crossing-frame
+
+# Sequencer VDDD current from the routed block's power analysis, after make flow
+.PHONY: logic-power
+LOGIC_POWER_DIR ?= build/logic-power
+logic-power: rtl
+	bash scripts/logic_power.sh $(LOGIC_POWER_DIR) doc/logic-power.txt
