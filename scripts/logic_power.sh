@@ -40,7 +40,8 @@ commands=$work/commands.txt
 
 # Log each command for the record, then run it
 run() {
-    echo "$*" | sed "s|$root/||g" >>"$commands"
+    printf '%q ' "$@" | sed "s|$root/||g; s/ $//" >>"$commands"
+    echo >>"$commands"
     "$@"
 }
 
@@ -109,7 +110,7 @@ setcs sourcepath = ( \$sourcepath $kit/libs.tech/ngspice/models )
 osdi '$kit/libs.tech/ngspice/osdi/psp103.osdi'
 set num_threads=1
 EOF
-if ! (cd "$work" && run ngspice -b "$root/flow/level_shift_load.sp" >level_shift_load.log 2>&1); then
+if ! run env -C "$work" ngspice -b "$root/flow/level_shift_load.sp" >"$work/level_shift_load.log" 2>&1; then
     tail -n 20 "$work/level_shift_load.log" >&2
     fail "the level shifter input run failed"
 fi
