@@ -1,6 +1,6 @@
 # Sequencer logic current from the routed block
 
-The slot sequencer draws its own VDDD current in the stdcells of the routed block. No transistor-level run of the stdcell netlist reaches the frames, because ngspice stops with a time step too small at a clock edge (Tool notes, section "The sequencer on stdcell transistors", and the note "Time step too small with the transistor-level sequencer"). The figures below are therefore an estimate. They come from OpenROAD's power analysis of the routed block at typ, with the switching activity of a gate-level simulation.
+The slot sequencer draws its own VDDD current in the stdcells of the routed block. No transistor-level run of the stdcell netlist gets through whole frames, because ngspice stops with a time step too small at a clock edge (Tool notes, section "The sequencer on stdcell transistors", and the note "Time step too small with the transistor-level sequencer"). The figures below are therefore an estimate. They come from OpenROAD's power analysis of the routed block at typ, with the switching activity of a gate-level simulation.
 
 ## Running it
 
@@ -29,7 +29,7 @@ Current from VDDD at 1.2 V, in uA.
 | Routed, frames | 8.60 | 1.43 | 0.03 | 10.05 |
 | Synthesised without wires, hold | 6.79 | 0.20 | 0.02 | 7.01 |
 
-The outputs also charge the inputs of the ten level shifters, which the power analysis leaves out. flow/level_shift_load.sp drives one copy of the load in benches/include/sequencer_logic.spice (the 2u, 1u and 8u sg13_hv gates and 20 fF of wire) with a 2 ns edge at typ. It draws 45.4 fC per rising edge, or 37.9 fF at 1.2 V. The load counts each rise of SEL1 to SEL4, ON1 to ON4, EQ and DRIVE in the VCD at that charge. It is an estimate apart from the table above.
+The outputs also charge the inputs of the ten level shifters, which the power analysis leaves out. flow/level_shift_load.sp drives one copy of the load in benches/include/sequencer_logic.spice (the 2u, 1u and 8u sg13_hv gates and 20 fF of wire) with a 2 ns edge at typ. It draws 45.4 fC per rising edge, or 37.9 fF at 1.2 V. The script counts each rise of SEL1 to SEL4, ON1 to ON4, EQ and DRIVE in the VCD at that charge. It is an estimate apart from the table above.
 
 | Window | Output rises | Level shifter inputs (uA) |
 |---|---|---|
@@ -40,7 +40,7 @@ No output moves in the hold, since SEL1 and EQ stay high until READY.
 
 ## Comparison with the transistor hold reading
 
-The transistor runs of the synthesised netlist drew 3.7 to 4.3 uA from VDDD in the hold. The routed estimate of 9.31 uA is 2.2 to 2.5 times that. Two parts of the gap are visible in the figures.
+The sequencer block bench (benches/blocks/sequencer.sp) measures the VDDD current of the synthesised netlist on stdcell transistors over the same 5 to 20 us of the hold, as `ihold_logic_ua`. The Tool notes, section "The sequencer on stdcell transistors", give 3.75 to 3.77 uA from its runs, and the comparison below takes 3.7 to 4.3 uA as the range of that reading. The routed estimate of 9.31 uA is 2.2 to 2.5 times that. Two parts of the gap are visible in the figures.
 
 The clock tree, the buffers that the flow inserted and the routed wires add 2.3 uA, the difference between the routed and the synthesised netlist. The transistor runs have none of these, because they simulate the synthesised netlist.
 
