@@ -46,11 +46,13 @@ xs1_8 S VSS S7 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u p
 xs2 S G VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs3 P S VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* clock input, inverted to VDD level
-* xmck sources the reference current into CK, so CK swings rail to rail
-* while the 2u pull-down sees at least 0.2 V of overdrive from a 1.08 V clock.
-xmck CK P VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmin CK CLK VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* clock input, inverted on VDDD
+* A VDDD inverter gives the complement with clean edges and no static current. A
+* VDD-level inverter against the 0.45 uA reference rose slowly after every falling
+* clock edge, which cost the frame runs time points. Without VDDD the complement
+* stays low and both timers run, so the flag still rises.
+xckp CKB CLK VDDD VDDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xckn CKB CLK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * timers
 * T1 ramps while CLK is low and T2 while CLK is high, each from the
@@ -59,7 +61,8 @@ xmt1 T1 P VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68
 * 4u: empties T1 from VDD within tens of ns with 1.08 V on its gate
 xmd1 T1 CLK VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmt2 T2 P VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmd2 T2 CK VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 4u: as xmd1
+xmd2 T2 CKB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 9u x 9u cmim, about 0.12 pF: 0.5 us to the NOR threshold at typ
 xct1 T1 VSS cap_cmim w=9u l=9u
 xct2 T2 VSS cap_cmim w=9u l=9u
@@ -103,7 +106,7 @@ xi2p STOP NB VDDD VDDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xi2n STOP NB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * estimated wire loads
-xcw_ck CK VSS cparasitic c=5f
+xcw_ckb CKB VSS cparasitic c=5f
 xcw_n N VSS cparasitic c=5f
 xcw_flag FLAG VSS cparasitic c=20f
 xcw_stop STOP VSS cparasitic c=10f

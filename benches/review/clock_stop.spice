@@ -20,7 +20,7 @@ sstop clk level stop_gate 0 clock_switch
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out1) v(out2) v(out3) v(out4) v(on1) v(on2) v(on3) v(on4) v(ready) v(clk) v(force) v(stop)
+save v(out1) v(out2) v(out3) v(out4) v(on1) v(on2) v(on3) v(on4) v(ready) v(clk) v(force) v(stop) v(vdd)
 + v(xanalog.xcore.on1_h) v(xanalog.xcore.on2_h) v(xanalog.xcore.on3_h) v(xanalog.xcore.on4_h)
 + v(xanalog.xcore.on1_hb) v(xanalog.xcore.on2_hb) v(xanalog.xcore.on3_hb) v(xanalog.xcore.on4_hb)
 + v(xanalog.xcore.drive_h) v(xanalog.xcore.equ_h) v(xanalog.xcore.eao)
@@ -32,8 +32,10 @@ wrdata frame.txt v(out1) v(out2) v(out3) v(out4) v(on1) v(on2) v(on3) v(on4) v(r
 + v(xanalog.xcore.on1_hb) v(xanalog.xcore.on2_hb) v(xanalog.xcore.on3_hb) v(xanalog.xcore.on4_hb)
 
 * Time the flag from the last edge and from the return
-meas tran flag_rise when v(force)=1.65 rise=1 td=$&stop_at
-meas tran flag_fall when v(force)=1.65 fall=1 td=$&return_at
+meas tran vdd_level find v(vdd) at=$&stop_at
+let half = vdd_level / 2
+meas tran flag_rise when v(force)=$&half rise=1 td=$&stop_at
+meas tran flag_fall when v(force)=$&half fall=1 td=$&return_at
 meas tran ready_fall when v(ready)=0.6 fall=1 td=$&stop_at
 meas tran ready_again when v(ready)=0.6 rise=1 td=$&return_at
 let flag_after_stop_ns = 1e9 * (flag_rise - stop_at)

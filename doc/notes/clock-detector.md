@@ -59,3 +59,19 @@ The start-up first had a 1u/2u kick device. At slow_cold it pulled P to 0.19 V, 
 The operating point of one mismatch sample at slow_cold, with every supply at 0 V at the start of the bench, failed with a singular matrix at T2, which has no DC path while VDD is absent. The bench now sets T1 and T2 to 0 V for the operating point (.ic). A whole-macro bench that ramps VDD from 0 V can meet the same failure.
 
 With 50 fF on D, the reference ran a relaxation oscillation after the VDD ramp at typ: G swung between 0.3 and 1.3 V, the start-up fired again on each swing, and FLAG toggled with the clock running. The loop crosses over at gm(xm1) over the capacitance on D, and the follower xm2 makes a second pole with the gates on G, about 230 fF at the time. D now has about 0.3 pF, and the devices on G were reduced to 1u/2u (xm1, xhs) and 2u/1u (xs2).
+
+## Clock complement on VDDD
+
+In the first whole-macro frame run at typ, the detector raised the number of accepted time points of a 10 us stretch (power-up, hold and the first frames) from 4992 without it to 7255 with it, and its run time from 128 s to 189 s. Most of the added points lay in the 30 ns after each falling clock edge, where CK, the clock complement made at VDD level against the 0.45 uA reference, rose slowly through the threshold of the T2 discharge device. CK is now made by a small VDDD inverter (2u/1u), and the T2 discharge device is 4u like that of T1. The same stretch then took 6721 points and 176 s. Over whole frames the detector adds less than over this stretch, because the frame's own switching already sets small steps at each edge.
+
+With the new complement (working tree after commit 1e4a3f0... of the merge, see the commit that carries this note), the block bench with five mismatch samples gave:
+
+| Figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| FLAG after the last edge, stopped high | 0.500 to 0.527 us | 0.634 to 0.672 us | 0.353 to 0.371 us |
+| FLAG after the last edge, stopped low | 0.529 to 0.557 us | 0.670 to 0.708 us | 0.366 to 0.384 us |
+| FLAG falling after the first returning edge | 0.263 to 0.369 us | 0.336 to 0.514 us | 0.188 to 0.246 us |
+| clear_time, least | 195 ns | 170 ns | 147 ns |
+| highest FLAG on the running clock | 1.04 uV | 0.31 uV | 2.43 uV |
+| VDD current, clock running | 2.05 to 2.13 uA | 1.61 to 1.68 uA | 2.85 to 2.99 uA |
+| VDDD current, clock running | 184 nA | 111 nA | 273 nA |
