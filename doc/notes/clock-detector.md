@@ -64,7 +64,7 @@ With 50 fF on D, the reference ran a relaxation oscillation after the VDD ramp a
 
 In the first whole-macro frame run at typ, the detector raised the number of accepted time points of a 10 us stretch (power-up, hold and the first frames) from 4992 without it to 7255 with it, and its run time from 128 s to 189 s. Most of the added points lay in the 30 ns after each falling clock edge, where CK, the clock complement made at VDD level against the 0.45 uA reference, rose slowly through the threshold of the T2 discharge device. CK is now made by a small VDDD inverter (2u/1u), and the T2 discharge device is 4u like that of T1. The same stretch then took 6721 points and 176 s. Over whole frames the detector adds less than over this stretch, because the frame's own switching already sets small steps at each edge.
 
-With the new complement (working tree after commit 1e4a3f0... of the merge, see the commit that carries this note), the block bench with five mismatch samples gave:
+With the new complement (commit 10c9d13), the block bench with five mismatch samples gave:
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
