@@ -1,12 +1,15 @@
 * Clock stop with OUT1 and OUT2 unloaded
 
+* OUT3 and OUT4 draw 10 uA, a sleeping domain's leakage. At 1 mA a 200 us stop alone
+* would take them 200 mV low, which no clocked regulator can recover within two frames.
+
 * The including deck sets stop_at, return_at and stop_level as parameters, and the same
 * instants as vectors stop_at and return_at, with the run's end run_stop, in a control
 * block ahead of this file.
 .include benches/cosim/sequencer_cosim.spice
 .include benches/cosim/rtl_frame.spice
 .include spice/modrail.spice
-.param slot_mode=0 iload=1m
+.param slot_mode=0 iload=10u
 .param iload1=0 iload2=0 iload3={iload} iload4={iload}
 .include benches/include/frame_circuit.spice
 .option method=gear reltol=1e-4 klu
