@@ -22,7 +22,9 @@ modrail is a four-output, time-multiplexed LDO hard macro for IHP SG13G2. One sh
     +-> divider x4 (rppd, R1 = R2) -> FB1..4 -> erramp
 
  CLK RST_N SLOT_1US -> slot_sequencer (sg13g2_stdcell, VDDD) -> 10 level shifters -> switches
-                                 +-> READY
+                                 +-> READY                           ^ FORCE
+ CLK -> clock_detector (VDD) -- FLAG -------------------------------+
+                             +- STOP -> slot_sequencer (asynchronous clear)
 ```
 
 Each block is one hand-written SPICE subcircuit in spice/. The file spice/modrail.spice connects them in three levels: `modrail_core` (all blocks but the dividers), `modrail_analog` (with the dividers) and `modrail` (with the sequencer). The sequencer is SystemVerilog in rtl/, synthesised by Yosys onto the kit's stdcells.
@@ -39,7 +41,11 @@ A slot is 8 clock periods of the 4 MHz clock, or 4 with SLOT_1US high, and the c
 
 In phase B the precharge divider of the incoming output drives both amplifier inputs to half that output through the equaliser, EAO is preset to the replica level VX, VP is joined to the incoming output through a weak switch, and PG is released from its park while every output switch is still open. The reference and feedback taps are switched in only with ONi, so phase C starts with the amplifier reading the channel's own error and no tap is loaded in phase B or in the hold. The precharge dividers (2 x 100 kohm each) are grounded only while EQ is high, in phase B and in the hold. After power-on the sequencer holds SEL1 and EQ high with every switch open until BIAS_OK and RST_N have both been high for 96 clock periods. It then drops SEL1 and EQ on the falling clock edge before slot 1, raises READY on the next rising edge, and takes slot 1 through phases A and B like every other slot. BIAS_OK stays low until the bias runs and VDD is above about 2.6 V.
 
-RST_N low opens every output switch, parks PG and returns SEL1 and EQ to the hold at once, without a clock, and its release passes through a two-stage synchroniser. A later reset (BIAS_OK staying high) restarts cycling within three clock periods without a new hold, and BIAS_OK low returns the sequencer to its power-on state. SLOT_1US is taken at the start of a frame. Every control is a flop output, or the AND of a rising-edge and a falling-edge flop of which only one changes at any edge. DRIVE is the OR of such ANDs, of which only one changes at any edge, and a reset only lowers them. READY reflects the sequencer only: if CLK stops, one output switch may stay closed and the other outputs are not served.
+RST_N low opens every output switch, parks PG and returns SEL1 and EQ to the hold at once, without a clock, and its release passes through a two-stage synchroniser. A later reset (BIAS_OK staying high) restarts cycling within three clock periods without a new hold, and BIAS_OK low returns the sequencer to its power-on state. SLOT_1US is taken at the start of a frame.
+
+The slot is held in a two-bit channel counter, which has no illegal value. The SEL and ON registers are loaded from it at every edge, so an upset of any register lasts one clock period at most and can never close two output switches. Every control is a flop output, or the AND of a rising-edge and a falling-edge flop of which only one changes at any edge. DRIVE is the OR of such ANDs, of which only one changes at any edge, and a reset only lowers them.
+
+The clock detector (spice/clock_detector.spice) watches CLK from the VDD domain. When no edge has come for 0.35 to 0.71 us (fast_hot to slow_cold, with mismatch), its FLAG forces every level shifter's output low in the output stage, whatever the latch holds, so every output switch opens, PG is parked and the precharge grounds let go. Its STOP, made at VDDD like BIAS_OK, clears the sequencer as RST_N low does, so READY falls. When the clock returns, FLAG and STOP fall 0.19 to 0.51 us later, and the sequencer restarts through the synchroniser with slot 1 in phases A and B and no hold. The frozen mid-slot state never reaches the switches again.
 
 ## Results
 

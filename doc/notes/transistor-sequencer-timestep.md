@@ -23,3 +23,18 @@ The quiescent row must hold the VDDD current of the sequencer's own logic. bench
 | 3 | as 2, trapezoidal integration | time step too small at 10.25 us, node slot_1us |
 
 The quiescent bench therefore keeps the co-simulated sequencer alone. The sequencer block bench (benches/blocks/sequencer.sp), which runs the same stdcell netlist without the analog macro, then also stopped with a time step too small at 7.88 us at typ, at node logic_clk (`signoff sim benches/blocks/blocks.toml sequencer --corner typ --samples 0`, RTL with the asynchronous reset). The VDDD current of the logic is therefore not measured, and the pending list keeps it open. With the logic left out, the quiescent bench gave 160.2 uA at typ on the extracted error amplifier (commit 0fa4758), 90 uA below the limit.
+
+## Further attempts on the sequencer block bench
+
+Each run below took the run folder of `signoff sim benches/blocks/blocks.toml sequencer --corner typ --samples 0` on the sequencer of commit 486b3b5, changed one line of the deck, and ran it alone on one thread to 30 or 42 us.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 4 | trtol 1 | time step too small at 18.88 us, node logic_clk |
+| 5 | abstol 1e-10, vntol 1e-5, gmin 1e-10 | time step too small at 8.25 us, node logic_clk |
+| 6 | trapezoidal, abstol 1e-10, vntol 1e-5, CLK through 1 mohm | time step too small at 21.25 us, node logic_clk |
+| 7 | as 5 without gmin, chgtol 1e-12 | ran to 42 us, but the logic never left its hold: SEL1 and EQ stayed high, READY never rose, so the charge tolerance hid the flops' switching and the figures are void |
+| 8 | as 7 with chgtol 1e-13 | time step too small at 6.13 us, node logic_clk |
+| 9 | as 5 without gmin, CLK a raised cosine at 4 MHz | time step too small at 1.56 us, node logic_clk |
+
+Every failure lies within a nanosecond of a clock edge, with the step cut to 6.25e-21 s, and no option changed that. The new sequencer of this session (binary channel counter, 35 flops) stopped at 16.0 us at typ with the committed options. The stand-in is the routed block's power analysis with the activity of a gate-level run (doc/notes/sequencer-logic-current.md, doc/logic-power.txt): 10.05 uA over whole frames at typ as OpenSTA reports it, 6.35 uA without the clock-pin power table that carries no condition, plus about 0.09 uA into the level shifter inputs.
