@@ -1,24 +1,26 @@
 #!/bin/bash
-# Review run through signoff sim at typ, recorded under doc/review-runs
+# Review run through signoff sim, recorded under doc/review-runs
 set -u
 bench=$1
+corner=${2:-typ}
 record=doc/review-runs/$bench.txt
-out=${REVIEW_OUT:-/tmp/modrail-review}/$bench
-folder=$out/spec/$bench/typ
+[ "$corner" = typ ] || record=doc/review-runs/${bench}_$corner.txt
+out=${REVIEW_OUT:-/tmp/modrail-review}/$bench/$corner
+folder=$out/spec/$bench/$corner
 mkdir -p doc/review-runs
 
-echo "review_run: $bench at typ, recording in $record"
+echo "review_run: $bench at $corner, recording in $record"
 commit="$(git rev-parse --short HEAD)$(git diff --quiet HEAD -- spice benches scripts || echo ' with local changes')"
 log=$(mktemp)
 start=$(date +%s)
-signoff sim benches/review/review.toml "$bench" --corner typ --samples 0 --out "$out" -j 1 > "$log" 2>&1
+signoff sim benches/review/review.toml "$bench" --corner "$corner" --samples 0 --out "$out" -j 1 > "$log" 2>&1
 status=$?
 elapsed=$(( $(date +%s) - start ))
 
 # Write the record, failures too
 {
-    echo "$bench, typ corner, extracted erramp, commit $commit"
-    echo "command: signoff sim benches/review/review.toml $bench --corner typ --samples 0 -j 1"
+    echo "$bench, $corner corner, extracted erramp, commit $commit"
+    echo "command: signoff sim benches/review/review.toml $bench --corner $corner --samples 0 -j 1"
     echo "exit status: $status, wall time: $elapsed s"
     echo
     cat "$log"
