@@ -77,6 +77,7 @@ save v(xanalog.xcore.eao) v(xanalog.xcore.xerramp.vx) v(xanalog.xcore.xerramp.xn
 tran 0.5n 6u 0 0.5n
 wrdata starved_slot v(xanalog.xcore.eao) v(xanalog.xcore.xerramp.vx) v(xanalog.xcore.xerramp.xn1)
 + v(xanalog.xcore.xerramp.xn2) v(xanalog.xcore.xerramp.y1) v(out1) v(out2) v(out4) i(vsense1) i(vsense2) i(vsense4)
++ v(xanalog.xcore.xerramp.inr) v(xanalog.xcore.xerramp.inf)
 
 * end of the starved channel 4 slot
 meas tran xn1_a_v find v(xanalog.xcore.xerramp.xn1) at=1.99u
