@@ -125,10 +125,12 @@ xidip IDLEB IDLE VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68
 xidin IDLEB IDLE VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * folding node clamps
-* 10u/0.5u diodes: off at the 0.23 V bias, they take the tail surplus once a folding node
-* passes about 0.8 V, so the input pair stays saturated in a starved slot
-xclamp1 XN1 XN1 VSS VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xclamp2 XN2 XN2 VSS VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* 10u/0.5u diodes, one each way between XN1 and XN2: off at the bias, where the two nodes
+* are within millivolts, they pass the tail surplus to the other side once the nodes part
+* by about 0.7 V, so the input pair stays saturated in a starved slot. Diodes to VSS did
+* the same but stopped the loop bench's operating point search at slow_cold.
+xclamp1 XN1 XN1 XN2 VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xclamp2 XN2 XN2 XN1 VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * folded branch reset
 * After a slot that ends far from target, XN1 or XN2 sits near TAILP with its cascode cut
