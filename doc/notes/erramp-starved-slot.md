@@ -1,0 +1,48 @@
+# Error amplifier after a starved slot
+
+## Failure
+
+A slot that ends with its output far below target leaves the next channel's slot opening with EAO well below the preset level, so the pass device runs at its current limit into an output that is already above target. In the starved_out4 review run at typ (frame deck, extracted erramp, OUT4 precharged to 1.5 V, every output unloaded) OUT1 took up to 349 pC in six slots that opened above target and climbed 0.30 mV a frame, against 0.2 mV.
+
+## Cause
+
+The starved_slot bench (benches/blocks/starved_slot.sp) runs a channel 4 slot with OUT4 1 V low, then a channel 1 slot and a channel 2 slot with OUT1 and OUT2 5 mV above target, and saves XN1, XN2, Y1, EAO and the amplifier inputs. Run with the extracted erramp through benches/review/review.toml, it shows the failure. Run with the schematic and its estimated wire loads, it does not.
+
+During the starved slot the whole 20 uA tail flows into XN1 against a 12.5 uA sink, so XN1 rises to 1.86 V, where xinpf is in triode and xcasn1 is cut off, and Y1 rises to 2.54 V. In phase B XN1 is discharged by only the 2.5 uA surplus of its sink. It reaches its bias at the very end of phase B, and Y1, with its extracted wiring, is still 0.15 V high when phase C opens. The top mirror then sources almost nothing, xcasn2 pulls EAO down, and EAO falls from the preset level to about 1 V within 100 ns.
+
+Resets tried on the way, in the same bench with the extracted erramp, showed two further hazards:
+
+- A switch that joins XN1 and XN2 and lets go as phase C opens (gated by ONiB, EQ or EQB) kicks the folding nodes at the slot opening. The channel 2 slot, which follows no starved slot, then took 2.1 to 2.9 nC.
+- Joining XN1 and XN2 in phase A, while the inputs float, pulls XN1 down from 1.86 V with xinpf still in triode. TAILP and both floating inputs follow it down (INF to -0.45 V), and the precharge divider cannot restore them within phase B.
+
+| Variant | XN1 at the end of the starved slot | Lowest EAO in the first 200 ns of slot 1 | Charge into OUT1 | Charge into OUT2 |
+|---|---|---|---|---|
+| unchanged | 1.858 V | 1.037 V | 3824 pC | -3.9 pC |
+| four-switch stacks gated by ONiB and SELi, phases A and B | 1.858 V | 1.220 V | 3700 pC | 2858 pC |
+| the same with EQB in the XN stack, phase A | 1.858 V | 1.292 V | 3376 pC | 2136 pC |
+| single switches in phase B, gated by EQ and EQB | 1.858 V | 0.876 V | 4310 pC | 0.19 pC |
+| single switches in phase A, decoded from SELi | 1.858 V | 1.441 V | 1272 pC | -3.5 pC |
+| as above with the folding node clamps | 0.675 V | 2.017 V | -0.23 pC | -3.5 pC |
+
+## Fix
+
+The erramp now has three additions (spice/erramp.spice), none of which conducts while a channel is served:
+
+- A 10u/0.5u diode-connected NMOS on each of XN1 and XN2. It is off at the 0.23 V bias and takes the tail surplus once the node passes about 0.7 V, so xinpf and xinpr stay saturated in a starved slot and the inputs are not dragged when the node is restored.
+- A NOR of SEL1 to SEL4 and an inverter give IDLE and IDLEB, high and low in phase A only. ONi and EQ are not used, because they switch as phase C opens.
+- In phase A one NMOS joins XN1 and XN2, where the two sinks outweigh the whole tail, and one PMOS joins Y1 to XP1, which makes the top mirror a plain diode. Both let go as phase B starts, so the branch settles under the EAO preset.
+
+The port list, the bias currents and the gain-setting load are unchanged, and the starved slot itself still draws the same charge (24.2 nC into OUT4).
+
+## Results
+
+The starved_slot bench with the extracted erramp at typ (commit eb97992) now reads XN1 at 0.77 V at the end of the starved slot, EAO at 2.018 V 10 ns into the channel 1 slot against a preset level of 2.082 V, and -0.17 pC into OUT1 over that slot.
+
+The starved_out4 review run at typ (scripts/review_run.sh, extracted erramp) gave these figures for OUT1, the channel that follows the starved one. EAO and the charge per slot are read from the run's frame.txt.
+
+| Commit | EAO 5 ns into slot 1 | Lowest EAO in the first 200 ns | Charge into OUT1 per slot | kick_charge_pc | drift_mv_per_frame |
+|---|---|---|---|---|---|
+| 7b81a69, unchanged erramp | 1.972 to 2.058 V | 1.639 to 2.014 V | 71 to 389 pC | 348.6 | 0.302 |
+| eb97992 | 2.030 to 2.038 V | 1.994 to 2.034 V | 36 to 79 pC | 60.1 | 0.040 |
+
+The drift now meets the 0.2 mV limit, but kick_charge_pc is not zero. The charge that remains is that of an unloaded output near its target, which the pass device takes while it runs at the preset current before EAO rises. The first slot 1 after READY, which follows the power-on hold and not a starved slot, takes 60 pC with OUT1 0.17 mV below target, and the unloaded OUT2 and OUT3 take 30 to 39 pC a slot in the same run. OUT1 was precharged to its target and sits 0.1 to 0.2 mV above it, so these slots are counted. EAO opens each slot 1 about 9 mV below the level at which slots 2 and 3 open, because VX settles towards its preset level from below after a starved slot and from above after a normal one.
