@@ -45,4 +45,4 @@ The starved_out4 review run at typ (scripts/review_run.sh, extracted erramp) gav
 | 7b81a69, unchanged erramp | 1.972 to 2.058 V | 1.639 to 2.014 V | 71 to 389 pC | 348.6 | 0.302 |
 | eb97992 | 2.030 to 2.038 V | 1.994 to 2.034 V | 36 to 79 pC | 60.1 | 0.040 |
 
-The drift now meets the 0.2 mV limit, but kick_charge_pc is not zero. The charge that remains is that of an unloaded output near its target, which the pass device takes while it runs at the preset current before EAO rises. The first slot 1 after READY, which follows the power-on hold and not a starved slot, takes 60 pC with OUT1 0.17 mV below target, and the unloaded OUT2 and OUT3 take 30 to 39 pC a slot in the same run. OUT1 was precharged to its target and sits 0.1 to 0.2 mV above it, so these slots are counted. EAO opens each slot 1 about 9 mV below the level at which slots 2 and 3 open, because VX settles towards its preset level from below after a starved slot and from above after a normal one.
+The drift now meets the 0.2 mV limit, but kick_charge_pc is not zero. The charge that remains is that of an unloaded output near its target, which the pass device takes while it runs at the preset current before EAO rises. The first slot 1 after READY, which follows the power-on hold and not a starved slot, takes 60 pC with OUT1 0.17 mV below target, and the unloaded OUT2 and OUT3, which open below target, take 29 to 61 pC a slot in the same run. OUT1 was precharged to its target and opens its last five slots 0.02 to 0.19 mV above it, so these slots are counted. EAO opens each slot 1 about 9 mV below the level at which slots 2 and 3 open, because VX settles towards its preset level from below after a starved slot and from above after a normal one.
