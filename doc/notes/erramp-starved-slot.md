@@ -46,3 +46,13 @@ The starved_out4 review run at typ (scripts/review_run.sh, extracted erramp) gav
 | eb97992 | 2.030 to 2.038 V | 1.994 to 2.034 V | 36 to 79 pC | 60.1 | 0.040 |
 
 The drift now meets the 0.2 mV limit, but kick_charge_pc is not zero. The charge that remains is that of an unloaded output near its target, which the pass device takes while it runs at the preset current before EAO rises. The first slot 1 after READY, which follows the power-on hold and not a starved slot, takes 60 pC with OUT1 0.17 mV below target, and the unloaded OUT2 and OUT3, which open below target, take 29 to 61 pC a slot in the same run. OUT1 was precharged to its target and opens its last five slots 0.02 to 0.19 mV above it, so these slots are counted. EAO opens each slot 1 about 9 mV below the level at which slots 2 and 3 open, because VX settles towards its preset level from below after a starved slot and from above after a normal one.
+
+The out2_short review run at typ (commit eb97992, OUT2 shorted to ground through 1 ohm from 30 us to 50 us, OUT3 unloaded, the others at 1 mA) gave kick_charge_pc -2.08 and drift_mv_per_frame -0.014 for OUT3 over the four frames after the short. Every OUT3 slot from 37 us on, including the two that follow an OUT2 slot during the short, opened with EAO at 2.030 V and took -1.9 to -3.0 pC. No run of this deck was made with the unchanged erramp.
+
+## Open points
+
+- With these changes, `signoff run signoff/erramp.toml` (commit eb97992) passed DRC, LVS, extraction and every spec row, but ended SIGNOFF FAIL. The planted fault erramp_load_tenfold was not caught, because the operating point search of the loop bench failed at slow_cold (channel 3 at 10 uA, and three channels at 1 mA) and left no phase margin to compare. The clamps to VSS had already stopped the same search without the fault (channel 1 at slow_cold, 1 mA), and clamping the two nodes to each other cleared that case only.
+- The erramp_clamp block bench at typ now finds no falling crossing for t_settle in its last case (no clamp, 10 uA), where EAO ends the slot at 2.069 V instead of 2.032 V and the output 0.25 mV instead of 0.48 mV below target. In its third case (no clamp, 1 mA) EAO recovers in 35 ns instead of 48 ns.
+- In slot_kick at typ the peak of VP in phase B rose from 1.08 to 1.25 V at channel 1 and from 2.68 to 2.80 V at channel 4. The charge into the incoming output changed by less than 0.03 pC. erramp_loop, erramp_dc and erramp_cm at typ printed the same figures within 0.5 % (phase margin 67.37 to 89.33 degrees, DC gain 50.23 to 51.47 dB).
+- Without the clamps, the operating point of the faulty loop bench at slow_cold (channel 3, 10 uA) converged when rerun by hand, and with the clamps cut to 1 um it did not.
+- The review runs were made at typ only, with no slow_cold run.
