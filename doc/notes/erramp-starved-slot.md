@@ -28,7 +28,7 @@ Resets tried on the way, in the same bench with the extracted erramp, showed two
 
 The erramp now has three additions (spice/erramp.spice), none of which conducts while a channel is served:
 
-- A 10u/0.5u diode-connected NMOS on each of XN1 and XN2. It is off at the 0.23 V bias and takes the tail surplus once the node passes about 0.7 V, so xinpf and xinpr stay saturated in a starved slot and the inputs are not dragged when the node is restored.
+- Two 10u/0.5u diode-connected NMOS, one each way between XN1 and XN2. They are off at the bias, where the two nodes are within millivolts, and pass the tail surplus to the other side once the nodes part by about 0.7 V (XN1 ends the starved slot at 0.77 V at typ), so xinpf and xinpr stay saturated and the inputs are not dragged when the node is restored. Diodes from each node to VSS worked as well in the starved_slot bench (-0.23 pC into OUT1 at commit 8b18d28) but stopped the operating point search of the loop bench at slow_cold.
 - A NOR of SEL1 to SEL4 and an inverter give IDLE and IDLEB, high and low in phase A only. ONi and EQ are not used, because they switch as phase C opens.
 - In phase A one NMOS joins XN1 and XN2, where the two sinks outweigh the whole tail, and one PMOS joins Y1 to XP1, which makes the top mirror a plain diode. Both let go as phase B starts, so the branch settles under the EAO preset.
 
