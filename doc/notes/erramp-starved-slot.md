@@ -38,7 +38,7 @@ The port list, the bias currents and the gain-setting load are unchanged, and th
 
 The starved_slot bench with the extracted erramp at typ (commit eb97992) now reads XN1 at 0.77 V at the end of the starved slot, EAO at 2.018 V 10 ns into the channel 1 slot against a preset level of 2.082 V, and -0.17 pC into OUT1 over that slot.
 
-At slow_cold the same bench (commit da5db62, extracted erramp) read XN1 at 0.83 V at the end of the starved slot, EAO at 1.467 V 10 ns into the channel 1 slot, as in the channel 2 slot that follows a normal one (1.477 V), and -0.53 pC into OUT1. It was not run at slow_cold with the unchanged erramp.
+At slow_cold the same bench (erramp of commit eb97992, extracted) read XN1 at 0.83 V at the end of the starved slot, EAO at 1.467 V 10 ns into the channel 1 slot, as in the channel 2 slot that follows a normal one (1.477 V), and -0.53 pC into OUT1. It was not run at slow_cold with the unchanged erramp.
 
 The starved_out4 review run at typ (scripts/review_run.sh, extracted erramp) gave these figures for OUT1, the channel that follows the starved one. EAO and the charge per slot are read from the run's frame.txt.
 
