@@ -38,6 +38,8 @@ The port list, the bias currents and the gain-setting load are unchanged, and th
 
 The starved_slot bench with the extracted erramp at typ (commit eb97992) now reads XN1 at 0.77 V at the end of the starved slot, EAO at 2.018 V 10 ns into the channel 1 slot against a preset level of 2.082 V, and -0.17 pC into OUT1 over that slot.
 
+Run again at commit 57c2e87 through benches/review/review.toml, it read the same: XN1 at 0.773 V, EAO at 2.018 V against a preset level of 2.082 V, -0.17 pC into OUT1 and -3.4 pC into OUT2.
+
 At slow_cold the same bench (erramp of commit eb97992, extracted) read XN1 at 0.83 V at the end of the starved slot, EAO at 1.467 V 10 ns into the channel 1 slot, as in the channel 2 slot that follows a normal one (1.477 V), and -0.53 pC into OUT1. It was not run at slow_cold with the unchanged erramp.
 
 The starved_out4 review run at typ (scripts/review_run.sh, extracted erramp) gave these figures for OUT1, the channel that follows the starved one. EAO and the charge per slot are read from the run's frame.txt.
@@ -50,6 +52,31 @@ The starved_out4 review run at typ (scripts/review_run.sh, extracted erramp) gav
 The drift now meets the 0.2 mV limit, but kick_charge_pc is not zero. The charge that remains is that of an unloaded output near its target, which the pass device takes while it runs at the preset current before EAO rises. The first slot 1 after READY, which follows the power-on hold and not a starved slot, takes 60 pC with OUT1 0.17 mV below target, and the unloaded OUT2 and OUT3, which open below target, take 29 to 61 pC a slot in the same run. OUT1 was precharged to its target and opens its last five slots 0.02 to 0.19 mV above it, so these slots are counted. EAO opens each slot 1 about 9 mV below the level at which slots 2 and 3 open, because VX settles towards its preset level from below after a starved slot and from above after a normal one.
 
 The out2_short review run at typ (commit eb97992, OUT2 shorted to ground through 1 ohm from 30 us to 50 us, OUT3 unloaded, the others at 1 mA) gave kick_charge_pc -2.08 and drift_mv_per_frame -0.014 for OUT3 over the four frames after the short. Every OUT3 slot from 37 us on, including the two that follow an OUT2 slot during the short, opened with EAO at 2.030 V and took -1.9 to -3.0 pC. No run of this deck was made with the unchanged erramp.
+
+## Loop bench with the planted fault
+
+The searches below were tried in benches/loop.sp at commit 57c2e87, with the rest of the project unchanged. For each, the fault patch was applied to the worktree, the layout rebuilt and `signoff sim signoff/erramp.toml loop --corner slow_cold` run, and the patch was then reversed. None of them gave every faulty case an operating point, so benches/loop.sp is unchanged.
+
+| Search in benches/loop.sp | Faulty bench at slow_cold |
+|---|---|
+| `optran 1 1 1 1u 1m 0`, a 1 ms transient after the other searches | 10 uA: both analyses of channel 3 found by the transient, phase margins 60.4, 57.6, 55.2 and 53.6 degrees for channels 1 to 4. 1 mA: the first analysis of channel 1 found by the transient, the second (the same circuit, only the AC source moved) and the first of channel 2 not, timestep too small with every node printed as NaN |
+| `optran 1 1 1 1u 1m 100u`, the same with a 100 us supply ramp | 1 mA, channel 1: transient failed |
+| `optran 0 0 0 1u 1m 100u`, the ramped transient alone | 1 mA, channel 1: transient failed |
+| `optran 1 1 0 1u 1m 0`, no source stepping | 1 mA, channel 1: transient failed |
+| KLU with `optran 1 1 1 1u 1m 0` | 1 mA, channel 1: transient failed |
+| KLU, the bias start read at ss (VGN 0.73 V, VGP 0.98 V below VDD) and `optran 1 1 1 1u 1m 0`, as in benches/crossings/loop_own_bias.sp | 1 mA, channel 1: transient failed |
+| the bias start read at ss alone | 1 mA, channel 1: gmin and source stepping failed |
+| `.nodeset` of XN1 and XN2 at 0.3 V | 1 mA, channel 1: gmin and source stepping failed |
+| `.option srcsteps=100` | 1 mA, channel 1: gmin and source stepping failed |
+| `.option gminsteps=100 srcsteps=100` | 1 mA, channel 1: spice3 gmin and source stepping failed |
+
+The transient could not be checked against the plain search either. Forced on the unfaulted bench (`signoff sim signoff/modrail.toml loop --corner slow_cold`, extracted erramp), `optran 0 0 0 1u 1m 0` and `optran 1 0 0 1u 1m 0` both failed at channel 1, 10 uA, with timestep too small. In the modrail loop runs at typ, slow_cold and fast_hot (commit 57c2e87, extracted erramp) every operating point was found by dynamic gmin stepping after direct iteration failed. Those runs gave these phase margins, the same as the drawn_phase_margin rows of the sign-off run at that commit. Any later change of the bench's search has to keep them.
+
+| Corner | 10 uA, channels 1 to 4 (degrees) | 1 mA, channels 1 to 4 (degrees) |
+|---|---|---|
+| typ | 89.96, 89.88, 89.87, 89.93 | 85.83, 82.76, 82.21, 84.56 |
+| slow_cold | 89.77, 89.59, 89.56, 89.68 | 74.97, 72.28, 69.37, 72.20 |
+| fast_hot | 90.02, 89.98, 89.98, 90.01 | 90.74, 88.93, 88.86, 89.99 |
 
 ## Open points
 
