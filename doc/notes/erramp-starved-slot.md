@@ -81,7 +81,7 @@ The transient could not be checked against the plain search either. Forced on th
 ## Open points
 
 - With these changes, `signoff run signoff/erramp.toml` (commit eb97992) passed DRC, LVS, extraction and every spec row, but ended SIGNOFF FAIL. The planted fault erramp_load_tenfold was not caught, because the operating point search of the loop bench failed at slow_cold (channel 3 at 10 uA, and three channels at 1 mA) and left no phase margin to compare. The clamps to VSS had already stopped the same search without the fault (channel 1 at slow_cold, 1 mA), and clamping the two nodes to each other cleared that case only.
-- At commit 57c2e87 the sign-off run again passed DRC, LVS, extraction and every spec row, with the loop phase margins in the table above. In its run of the fault, typ gave 66.6 to 73.0 degrees at 10 uA and 31.7 to 33.6 degrees at 1 mA, so the row fails there, but the slow_cold run at 1 mA ended after about 20 minutes with failed operating points. The run was stopped at slow_cold, 10 uA, before the fault's verdict, to meet the time set for this work. signoff counts a crashed fault run as no catch, so the fault stays uncaught until every faulty case has an operating point. A clamp of another form, for example one that conducts only in phases A and B or a source follower from a bias, was not tried here.
+- At commit 57c2e87 the sign-off run again passed DRC, LVS, extraction and every spec row, with the loop phase margins in the table above. In its run of the fault, typ gave 66.6 to 73.0 degrees at 10 uA and 31.7 to 33.6 degrees at 1 mA, so the row fails there, but the slow_cold run at 1 mA ended after about 20 minutes with failed operating points. The run was stopped at slow_cold, 10 uA, before the fault's verdict. signoff counts a crashed fault run as no catch, so the fault stays uncaught until every faulty case has an operating point. A clamp of another form, for example one that conducts only in phases A and B or a source follower from a bias, was not tried here.
 - The erramp_clamp block bench at typ now finds no falling crossing for t_settle in its last case (no clamp, 10 uA), where EAO ends the slot at 2.069 V instead of 2.032 V and the output 0.25 mV instead of 0.48 mV below target. In its third case (no clamp, 1 mA) EAO recovers in 35 ns instead of 48 ns.
 - In slot_kick at typ the peak of VP in phase B rose from 1.08 to 1.25 V at channel 1 and from 2.68 to 2.80 V at channel 4. The charge into the incoming output changed by less than 0.03 pC. erramp_loop, erramp_dc and erramp_cm at typ printed the same figures within 0.5 % (phase margin 67.37 to 89.33 degrees, DC gain 50.23 to 51.47 dB).
 - Without the clamps, the operating point of the faulty loop bench at slow_cold (channel 3, 10 uA) converged when rerun by hand, and with the clamps cut to 1 um it did not.
