@@ -411,3 +411,173 @@ d602f45 had stopped on a missing include. All three versions were taken back.
        settled with OUT4 at 0, but the loop bench at typ still found an operating point in
        only 1 of its 8 AC analyses, and the power-down block bench at slow_cold in none.
      - Open with finding 13.
+
+Review of the signed-off macro
+------------------------------
+
+The macro at commit 486b3b5 was read again by a reader with no part in it (netlists, RTL,
+benches, measurement scripts, sign-off configurations and datasheet), and the cases it
+raised were simulated from the run folders of a green .ci/run (findings 32 to 38). Each
+finding was then worked through as follows. Finding 32 was simulated: a short deck
+(benches/blocks/starved_slot.sp) that saves XN1, XN2, Y1 and EAO through a starved channel
+4 slot and the two slots after it, run with the extracted error amplifier, and the review
+runs starved_out4 and out2_short. Findings 33 and 34 were read from spice/levelshift.spice
+and rtl/slot_sequencer.sv and then simulated on the block benches and in the review runs
+named below. Finding 35 was simulated with frame_light at fast_hot. Findings 37 and 38 were
+measured: the sequencer block bench in nine variants, and the run times of the frame
+benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - 32
+     - With OUT4 precharged 1 V low and every output unloaded, every channel 1 slot opened
+       with EAO near 1 V and put up to 389 pC into an OUT1 that was above target, and OUT1
+       climbed 0.30 mV a frame. In the starved slot the whole tail current flows into
+       XN1, which rises to 1.86 V, the input device goes into triode, xcasn1 cuts off, and
+       Y1 is still 0.15 V high when the next phase C opens (extracted erramp only; the
+       schematic with estimated wire loads did not show it).
+     - Serious
+     - A NOR of SEL1 to SEL4 gives IDLE in phase A. In phase A XN1 and XN2 are joined and
+       the top mirror is made a diode, and two diode clamps between XN1 and XN2 keep the
+       input pair saturated in a starved slot. Recorded in doc/notes/erramp-starved-slot.md.
+     - Review run starved_out4 (typ, extracted, eb97992 on a branch): drift of OUT1 0.040
+       mV a frame (was 0.302), EAO 2.030 to 2.038 V at slot 1 opening, but 36 to 79 pC a
+       slot still enters OUT1, which opens 0.02 to 0.19 mV above target (kick_charge_pc
+       60.1). Review run out2_short (typ): OUT3 kick_charge_pc -2.08, drift -0.014 mV a
+       frame. With the clamps, signoff/erramp.toml no longer caught its planted fault
+       erramp_load_tenfold (the loop bench found no operating point at slow_cold), so the
+       fix is not in the main line yet. Open, in signoff/pending (starved_slot).
+   * - 33
+     - With CLK held low from 20 ns into slot 1's phase B, EQ holds EAO at VX, DRIVE
+       releases PG and the preset joins OUT1 to VP, so the replica current flows into OUT1
+       with no loop (14.3 uA at typ, 25.4 uA at fast_hot) for as long as the clock stays
+       stopped.
+     - Serious
+     - A missing-clock detector in the VDD domain (spice/clock_detector.spice). Its FLAG
+       drives a new FORCE input of every level shifter, which acts in the output stage, and
+       its STOP clears the sequencer (findings 39 and 40).
+     - Block bench clock_detector (10c9d13, five mismatch samples at each corner): FLAG
+       0.35 to 0.71 us after the last edge, never above 2.5 uV on the running clock.
+       Review runs clock_stop_low_b and clock_stop_high_c (typ and fast_hot, erramp
+       extracted, b4c5145, OUT3 and OUT4 at 10 uA): FLAG 335 to 521 ns after the stop,
+       every level-shifted control below 0.2 uV from 1.5 us after the stop to the return,
+       READY low, every output losing charge over the stop (-494 to -1375 pC, divider
+       current only), and OUT1 and OUT2 rising by at most 0.084 mV before the flag rose.
+   * - 34
+     - The slot register stays one-hot only by induction from reset, so a runt clock pulse
+       or a VDDD glitch that leaves 0110 closes two output switches in every phase C.
+     - Serious
+     - The slot is a two-bit channel counter, which has no illegal value. SEL and ON are
+       ANDs of rising-edge and falling-edge registers that are reloaded from the counter
+       at every edge, so no upset can close two switches and every upset ends within one
+       clock period.
+     - The logic bench on the RTL and on the gate netlist forces every non-one-hot value of
+       the three registers in turn (36 upsets) and checks that never two ON are high and
+       that a whole strict frame follows: 0 failures on both (make rtl_check). The
+       sequencer of 486b3b5 gave 2728 failures under the same bench.
+   * - 35
+     - The light_load row stood at typ only, while the preset current at ff, 3.0 V, 105 C is
+       1.3 to 2 times that at typ.
+     - Moderate
+     - The row holds at every corner.
+     - frame_light at fast_hot (10c9d13 working tree, extracted): 4 of 4 channels regulated,
+       drift at most 1.09 uV/us. All three corners run in CI.
+   * - 36
+     - The worst-headroom frame run predates the preset changes.
+     - Moderate
+     - Rerun.
+     - Not rerun in this round; listed in signoff/pending (crossing_frame_rerun).
+   * - 37
+     - The sequencer's own VDDD current is left out of the quiescent figure, because every
+       transistor run of the stdcell netlist stops with a time step too small.
+     - Moderate
+     - Nine option and drive variants of the sequencer block bench all stopped within a
+       nanosecond of a clock edge or hid the flops' switching
+       (doc/notes/transistor-sequencer-timestep.md). The routed block's power analysis
+       with the activity of a gate-level run stands in as an estimate.
+     - make logic-power: 10.05 uA over whole frames at typ (6.35 uA without the flops'
+       unconditioned clock-pin table), plus 0.09 uA into the level shifter inputs
+       (doc/logic-power.txt). Open, in signoff/pending (quiescent_logic), with the
+       estimate.
+   * - 38
+     - .ci/run took 43 to 45 minutes, and 107 minutes on a machine that ran frames at half
+       speed, against a limit of 120.
+     - Serious
+     - The frame and quiescent benches run the sequencer RTL with a hold of 16 periods, a
+       testbench choice, the tests run on every core, and the clock detector takes its
+       clock complement from VDDD, which removed slow edges that cost the frame runs time
+       points.
+     - .ci/run prints its time; see the README. Open while above 45 minutes, in
+       signoff/pending (ci_time).
+
+Review of the changed plan
+--------------------------
+
+The plan for the ride-through repairs, the fifth output and load-aware slots was read by
+a reader with no part in it, by reading and hand calculation (findings 39 to 43). The
+plan carries every fix. Findings 41 and 42 concern load-aware slots, which are not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - 39
+     - The level shifter's forced-low path only pulls QB down, so with VDDD present and IN
+       high (SEL1, EQ and DRIVE in phase B) the 8u input pull-down holds the latch and
+       OUT stays high.
+     - Serious
+     - FORCE acts in the output stage: the first OUT inverter is a NOR with FORCE and the
+       first OUTB inverter a NAND with its complement. The latch is left alone, so a
+       forced shifter draws nothing from VDDD.
+     - Block bench levelshift_force with IN high (8e0ec59): OUT low and OUTB high within
+       1.0 to 2.1 ns at ff, 3.6 V, -40 C, VDDD 1.32 V and at ss, 3.0 V, 105 C, five
+       mismatch samples each, VDDD current 8.5 pA at most. The review runs of finding 33
+       read every forced control below 0.2 uV.
+   * - 40
+     - If only the VDD side acts, the clock's return releases the frozen mid-slot state, and
+       ON and DRIVE come back together onto VP at 0 V.
+     - Serious
+     - STOP clears the sequencer as RST_N does, READY falls, and the return passes through
+       the synchroniser into slot 1 with phases A and B and no hold. FLAG falls 0.19 to
+       0.55 us after the first returning edge, so the logic is cleared for at least 147 ns
+       before the force lets go.
+     - Logic bench, STOP in phases A, B and C, in the hold and with both slot lengths: 0
+       failures on the RTL and the gate netlist. Review runs clock_stop_low_b and
+       clock_stop_high_c: READY again 0.86 to 1.11 us after the return, four channels
+       regulated over the six frames after it, kick_charge_pc 0 at typ. At fast_hot the
+       unloaded OUT1 took 123 and 139 pC in 3 and 4 slots that opened above target, as
+       it does in frame_light at fast_hot (32 pC), so that condition is not met there and
+       stays open in signoff/pending (clock_return_charge). The run of 20 stops of 20 us
+       every 100 us was not run.
+   * - 41
+     - "Topped up" at the loop's own balance point never fires for a loaded channel.
+     - Serious
+     - A designed window V_w on an auto-zeroed sense.
+     - Not built yet (load-aware slots).
+   * - 42
+     - A clocked comparator on the amplifier's inputs kicks them at every edge.
+     - Serious
+     - A preamplifier or other isolation with a stated kickback limit, and no clock while
+       LOAD_AWARE is low.
+     - Not built yet (load-aware slots).
+   * - 43
+     - A shorter hold alone does not keep CI within its margin once the new modes add
+       frame runs.
+     - Serious
+     - Chain modes within one run per corner, start unloaded outputs at equilibrium, keep a
+       CPU budget per bench.
+     - The short hold is in. The README records the wall and CPU time of every bench.
+       Chaining applies to the new modes, which are not built yet.
