@@ -109,38 +109,6 @@ xcasp2 EAO VCP XP2 VDD sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd
 xtop1 XP1 Y1 VDD VDD sg13_hv_pmos w=12u l=2.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xtop2 XP2 Y1 VDD VDD sg13_hv_pmos w=12u l=2.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
-* idle detect
-* IDLE is high in phase A only, while every SELi is low. It is decoded from SELi alone,
-* because ONi and EQ switch as phase C opens and the reset must not move then.
-* 2u/0.5u: minimum-style gates, a few ns into two switch gates
-xidp1 VDD SEL1 ID1 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xidp2 ID1 SEL2 ID2 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xidp3 ID2 SEL3 ID3 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xidp4 ID3 SEL4 IDLE VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xidn1 IDLE SEL1 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xidn2 IDLE SEL2 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xidn3 IDLE SEL3 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xidn4 IDLE SEL4 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xidip IDLEB IDLE VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xidin IDLEB IDLE VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* folding node clamps
-* 10u/0.5u diodes, one each way between XN1 and XN2: off at the bias, where the two nodes
-* are within millivolts, they pass the tail surplus to the other side once the nodes part
-* by about 0.7 V, so the input pair stays saturated in a starved slot. Diodes to VSS did
-* the same but stopped the loop bench's operating point search at slow_cold.
-xclamp1 XN1 XN1 XN2 VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xclamp2 XN2 XN2 XN1 VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-
-* folded branch reset
-* After a slot that ends far from target, XN1 or XN2 sits near TAILP with its cascode cut
-* off and the mirror gate Y1 near VDD. In phase A XN1 and XN2 are joined, where the two
-* sinks outweigh the whole tail, and the mirror is made a plain diode. Both let go as
-* phase B starts, so the branch settles under the EAO preset.
-* 2u/0.5u: under 2 kohm against nodes of about 0.3 pF
-xrstn XN1 IDLE XN2 VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrstp Y1 IDLEB XP1 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
 * gain-setting load
 * 0.8 Mohm rhigh then 0.8 Mohm rppd: DC gain near 50 dB, half the rhigh temperature drift,
 * and the larger rppd capacitance sits behind the rhigh half, away from EAO
