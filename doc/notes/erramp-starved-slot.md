@@ -86,3 +86,7 @@ The transient could not be checked against the plain search either. Forced on th
 - In slot_kick at typ the peak of VP in phase B rose from 1.08 to 1.25 V at channel 1 and from 2.68 to 2.80 V at channel 4. The charge into the incoming output changed by less than 0.03 pC. erramp_loop, erramp_dc and erramp_cm at typ printed the same figures within 0.5 % (phase margin 67.37 to 89.33 degrees, DC gain 50.23 to 51.47 dB).
 - Without the clamps, the operating point of the faulty loop bench at slow_cold (channel 3, 10 uA) converged when rerun by hand, and with the clamps cut to 1 um it did not.
 - The review runs were made at typ only, with no slow_cold run.
+
+## Status in the main line
+
+The fix above is not in spice/erramp.spice of the main line. It was taken back in commit 9a006f7, because no form of it was found with which signoff/erramp.toml catches its planted fault erramp_load_tenfold, and a sign-off that misses a planted fault does not pass. Finding 32 stays open in signoff/pending (starved_slot). The next attempt is a clamp that conducts only in phases A and B, or a source follower from a bias, so that the operating point of the loop bench is the same as without it.
