@@ -101,7 +101,7 @@ signoff: all
 # Review runs outside CI, recorded in doc/review-runs whatever their result
 REVIEW_RUNS := frame_10ua frame_out2_5ma startup_vddd_late startup_vdd_late rst_pulse \
 	ch1_from_zero clk_stopped_high clk_stopped_low power_down power_release noise
-REVIEW_RUNS += starved_out4 out2_short
+REVIEW_RUNS += starved_out4 out2_short clock_stop_low_b clock_stop_high_c
 
 review: $(addprefix review-,$(subst _,-,$(REVIEW_RUNS)))
 

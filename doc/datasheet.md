@@ -66,7 +66,20 @@ When VDD falls while the hold capacitors are charged, the output switches' wells
 
 ## READY and a stopped clock
 
-READY reflects the sequencer only. It is high while the slots are being stepped, and it stays high if CLK stops. With CLK stopped, the switch of the channel in its conduct phase stays closed and the other outputs are not served, so they sag at their load current over 1 uF (1 mV/us at 1 mA). No two output switches are ever closed together, because every control is a flop output or the AND of a rising-edge and a falling-edge flop of which only one changes at any edge. Review runs at typ with CLK stopped high and stopped low for 40 us found one switch closed at most, and OUT1 fell to 0.9515 V (4.8 % low) by the end of the stop (doc/review-runs/clk_stopped_high.txt and clk_stopped_low.txt). Assert RST_N if the clock may stop for longer than your outputs can sag.
+READY is high while the slots are being stepped. A missing-clock detector in the VDD domain watches CLK. When no edge has come for 0.35 to 0.71 us (block bench clock_detector at the three corners with five mismatch samples, commit 10c9d13), it opens every output switch, parks the pass device's gate and lets go of the precharge grounds, whatever the sequencer holds, and clears the sequencer, so READY falls. While the clock is stopped no output is served, and each output sags at its load current over its hold capacitor (1 mV/us at 1 mA) plus its divider current (2.5 to 6.25 uA). When the clock returns, the detector lets go 0.19 to 0.55 us after the first returning edge, and cycling restarts with slot 1 through phases A and B and without the power-on hold.
+
+| Figure, review runs with a 200 us stop (OUT1 and OUT2 unloaded, OUT3 and OUT4 at 10 uA) | typ | fast_hot | Unit |
+|---|---|---|---|
+| Flag after the last edge, stopped low in a phase B / high in a phase C | 521 / 488 | 352 / 335 | ns |
+| READY low after the last edge | 589 / 557 | 392 / 376 | ns |
+| Highest level-shifted control (ONi, SELi, EQ, DRIVE) from 1.5 us into the stop | 0.7 nV | 0.17 uV | |
+| Charge into each output over the stop | -494 to -1258 | -540 to -1375 | pC |
+| Rise of OUT1 and OUT2 before the flag | 0.048 at most | 0.084 at most | mV |
+| READY again after the return | 1.11 / 0.98 | 0.86 / 0.98 | us |
+| Channels regulated over the six frames after the return | 4 / 4 | 4 / 4 | |
+| Charge into an output that opened its slot above target, after the return | 0 / 0 | 123 / 139 (OUT1) | pC |
+
+The figures come from the review runs clock_stop_low_b and clock_stop_high_c at commit b4c5145 with the extracted error amplifier (doc/review-runs/). At fast_hot the unloaded OUT1 takes up to 139 pC in slots that open above target after the return, as it does without a stop in frame_light at fast_hot, and this stays open in signoff/pending. A train of short stops has not been run.
 
 ## Electrical characteristics
 
