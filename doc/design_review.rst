@@ -493,7 +493,7 @@ benches.
      - The worst-headroom frame run predates the preset changes.
      - Moderate
      - Rerun.
-     - Not rerun in this round; listed in signoff/pending (crossing_frame_rerun).
+     - Not rerun in this round; listed in signoff/pending (crossing_frame_settling).
    * - 37
      - The sequencer's own VDDD current is left out of the quiescent figure, because every
        transistor run of the stdcell netlist stops with a time step too small.
