@@ -8,7 +8,9 @@ typical frame and light-load runs simulated again (findings 10 to 20, numbered a
 review). Findings 21 to 23 came from a second reading of the plan and from the frame_light
 bench while the first macro was built. The changes to the plan that followed were read by
 a reader with no part in them (findings 24 to 26). Finding 27 came from the reset test of
-the logic bench. Findings 28 to 31 came from the supplies tried for finding 13.
+the logic bench. Findings 28 to 31 came from the supplies tried for finding 13. Findings 32 to 38 came from a
+reading of the signed-off macro, and findings 39 to 43 from a reading of the plan for the
+ride-through repairs and the new modes.
 
 The last column says which test or run covers the finding, and whether it has been run.
 Every figure names its bench, corner and commit, and whether the error amplifier was

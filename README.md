@@ -53,7 +53,7 @@ The datasheet (doc/datasheet.md) gives every figure with its minimum, typical an
 
 Every planted fault was caught in that run: three in signoff/modrail.toml (the reference buffer's Miller capacitor cut to a quarter, a sequencer that drives the pass device in its hold, and one divider unit drawn 10 um too long, which moves the model's fitted feedback factor and is caught by the line band row) and two in signoff/erramp.toml (short tie strips and a tenfold load resistor in the drawn core).
 
-signoff/pending, which CI prints, lists what is still open: the sequencer logic's VDDD current left out of the quiescent figure (quiescent_logic), the outputs rising when VDD falls with the outputs charged (power_down), a power-up with RST_N as the only reset (reset_without_power_on) and the run time of CI (ci_time). Each has three recorded attempts.
+signoff/pending, which CI prints, lists what is still open. Four items carry three recorded attempts: the sequencer logic's VDDD current, for which an estimate from the routed block's power analysis stands in (quiescent_logic), the outputs rising when VDD falls with the outputs charged (power_down), a power-up with RST_N as the only reset (reset_without_power_on) and the run time of CI (ci_time). The others are not yet met or not yet run: the error amplifier's recovery after a starved slot, whose fix is taken back because its erramp sign-off missed a planted fault (starved_slot), the charge into an unloaded output after a clock stop at fast_hot (clock_return_charge), a train of clock stops (clock_stop_train), the worst-headroom frame on the present circuit (crossing_frame_settling), and the fifth output and load-aware slots (fifth_output, load_aware_slots).
 
 ## Setting up and running
 
@@ -104,8 +104,8 @@ Longer runs stay outside CI as make targets, with their results recorded: `make 
 | benches/cosim/ | the RTL wrapper and stdcell drivers that the whole-macro benches co-simulate with Verilator |
 | benches/model/ | the model bench's block decks, its transistor frame deck, the model's testbench and the configuration of its long records |
 | benches/logic/ | the self-checking logic bench around the real-number model, run by `make rtl_check` on the RTL and on the synthesised netlist and by `make logic` with the reset test |
-| scripts/ | synthesis, netlist writer, waveform measurements, the model bench and its fits, the logic bench and flow runners, the erramp layout, its picture, the own rule check and the datasheet plots |
-| flow/ | design configuration, constraints and timing scripts of the sequencer's stock OpenROAD flow |
+| scripts/ | synthesis, netlist writer, waveform measurements, the model bench and its fits, the logic bench and flow runners, the erramp layout, its picture, the own rule check, the datasheet plots, the bench time collector and the logic power estimate |
+| flow/ | design configuration, constraints, timing and power scripts of the sequencer's stock OpenROAD flow |
 | tests/ | pytest cases of the measurements and the rule check, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | sign-off configurations (the macro and the drawn erramp), the locked limits and the pending list |
 | doc/ | datasheet and its plots, design review, layout guide and picture, crossing runs of the blocks, review runs, model records, and notes on design failures |
