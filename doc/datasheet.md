@@ -175,8 +175,11 @@ An output charges at the pass device's current limit (about 14 mA at typ) for th
 These items are open in the project's pending list (signoff/pending), which every sign-off run prints:
 
 - Power-down with charged outputs: VDD falling from 3.3 V to 0 in 10 us raises OUT1 8.0 % and OUT2 1.5 % above target (limit 2.5 %) in the review run at a648689, because the output switches' wells and off-levels follow VDD (see Start-up, reset and power sequencing).
-- Quiescent current of the sequencer's logic: the quiescent figure leaves out the VDDD current of the sequencer's own stdcell logic, because every transistor run of it stopped with a time step too small.
+- Quiescent current of the sequencer's logic: the quiescent figure leaves out the VDDD current of the sequencer's own stdcell logic, because every transistor run of it stops with a time step too small at a clock edge. The routed block's power analysis with the activity of a gate-level run estimates it at 10.05 uA over whole frames at typ, plus 0.09 uA into the level shifter inputs (make logic-power, doc/logic-power.txt).
+- Recovery after a starved slot: after a slot that ends far below target (an output 1 V low, an overload or a short), the next channel opens with the error amplifier's folded branch cut off and takes up to 389 pC into an output that is above target (review run starved_out4 at typ). A fix in the folded branch is recorded in doc/notes/erramp-starved-slot.md but is not in the circuit, because with it the error amplifier's sign-off missed a planted fault.
+- After a clock stop at fast_hot, the unloaded OUT1 takes up to 139 pC in slots that open above target (see READY and a stopped clock). A train of short clock stops has not been run.
 - Power-up with RST_N as the only reset: with BIAS_OK already high while VDDD comes up, the end of the hold is undetermined in the gate netlist. BIAS_OK is low during every VDDD ramp of the power-on order above. A reset on RST_N alone has to keep a finished hold finished (warm reset) and an unfinished one unfinished, so it cannot also settle an unknown one; three changes to the logic were tried and taken back (doc/notes/reset-without-power-on.md).
-- Run time of the sign-off: .ci/run took 43 min 40 s on a clean clone at commit 135b53e (run B) on 8 cores, against the aim of about 30 minutes, most of it in the 18 frame runs at three corners and five mismatch samples. This is a limit on the project's checking, not on the macro.
+- Run time of the sign-off: .ci/run takes longer than its aim (see the README), most of it in the 18 frame runs at three corners and five mismatch samples. This is a limit on the project's checking, not on the macro.
+- The fifth output and load-aware slots, which the specification names as later work, are not built.
 
 Two further differences are known but not on that list: the model brings OUT1 from zero to within 1 % in 441 us at typ with every output starting from zero, where the transistor run ch1_from_zero, with only OUT1 starting from zero, took 346 us (cause not looked into), and the macro's own floorplan and pin positions are not drawn, only its error amplifier.
