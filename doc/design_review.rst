@@ -495,7 +495,9 @@ benches.
      - The worst-headroom frame run predates the preset changes.
      - Moderate
      - Rerun.
-     - Not rerun in this round; listed in signoff/pending (crossing_frame_settling).
+     - make crossing-frame at ss, 3.0 V, 105 C (schematic erramp, 7711041): four channels
+       regulated, settling 0.83 to 1.25 mV beside 144 mV of headroom at 5 mA
+       (doc/crossings.md).
    * - 37
      - The sequencer's own VDDD current is left out of the quiescent figure, because every
        transistor run of the stdcell netlist stops with a time step too small.

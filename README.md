@@ -53,7 +53,7 @@ The datasheet (doc/datasheet.md) gives every figure with its minimum, typical an
 
 Every planted fault was caught in that run: three in signoff/modrail.toml (the reference buffer's Miller capacitor cut to a quarter, a sequencer that drives the pass device in its hold, and one divider unit drawn 10 um too long, which moves the model's fitted feedback factor and is caught by the line band row) and two in signoff/erramp.toml (short tie strips and a tenfold load resistor in the drawn core).
 
-signoff/pending, which CI prints, lists what is still open. Four items carry three recorded attempts: the sequencer logic's VDDD current, for which an estimate from the routed block's power analysis stands in (quiescent_logic), the outputs rising when VDD falls with the outputs charged (power_down), a power-up with RST_N as the only reset (reset_without_power_on) and the run time of CI (ci_time). The others are not yet met or not yet run: the error amplifier's recovery after a starved slot, whose fix is taken back because its erramp sign-off missed a planted fault (starved_slot), the charge into an unloaded output after a clock stop at fast_hot (clock_return_charge), a train of clock stops (clock_stop_train), the worst-headroom frame on the present circuit (crossing_frame_settling), and the fifth output and load-aware slots (fifth_output, load_aware_slots).
+signoff/pending, which CI prints, lists what is still open. Four items carry three recorded attempts: the sequencer logic's VDDD current, for which an estimate from the routed block's power analysis stands in (quiescent_logic), the outputs rising when VDD falls with the outputs charged (power_down), a power-up with RST_N as the only reset (reset_without_power_on) and the run time of CI (ci_time). The others are not yet met or not yet run: the error amplifier's recovery after a starved slot, whose fix is taken back because its erramp sign-off missed a planted fault (starved_slot), the charge into an unloaded output after a clock stop at fast_hot (clock_return_charge), a train of clock stops (clock_stop_train), and the fifth output and load-aware slots (fifth_output, load_aware_slots).
 
 ## Setting up and running
 

@@ -256,6 +256,23 @@ At 5 mA the pass device keeps 144 mV of VSD above VDSAT at ss_3v0_hot, so the de
 
 The pass current does not stop at 5 mA, however. OUT4 opens its slot about 8 mV low, and the loop delivers the frame's 8.05 nC as a burst that peaks at 11.75 mA 367 ns into phase C at ss_3v0_hot (13.7 mA at typ), near the current limit of pass_stage_dc (11.3 mA at ss_3v0_hot, 12.8 mA at typ). At ss_3v0_hot VSD falls to 273 mV while VDSAT rises to 374 mV, so the pass device runs in triode for 474 ns of every channel 4 slot, from 187 ns after the switch closes. At typ it stays in saturation with 265 mV to spare. The architecture's loop table expects a 5 mA burst, and its headroom budget (350 mV at 5 mA) holds, but the burst is more than twice that. The frame figures are still met at ss_3v0_hot, with 0.094 mV of settling at most.
 
+### On the present circuit
+
+The frame at ss_3v0_hot was run again on the circuit with the clock detector, the forced level shifters and the new sequencer, and with the VP preset switches of 68ccd12 (`signoff sim benches/crossings/crossings.toml frame_headroom --corner ss_3v0_hot --schematic --samples 0 -j 1`, commit 7711041, schematic error amplifier). Settling is printed beside the headroom figures.
+
+| Figure | Aim | ss_3v0_hot |
+|---|---|---|
+| regulated_channels | 4 | 4 |
+| dc_error_pct | within ±2.5 % | -0.47 to -0.18 |
+| ripple_mv | 15 mV | 7.24 to 8.18 |
+| settling_mv | 3 mV | 0.83 to 1.25 |
+| pass_headroom_5ma_mv | 50 mV | 144 |
+| pass_peak_ma | 5.6 mA burst (architecture) | 11.76 |
+| pass_headroom_at_peak_mv | none given | -101 |
+| pass_headroom_mv | none given | -137 |
+
+Settling at this crossing is now 0.83 to 1.25 mV, against 0.094 mV before the preset changes, and stays below the 3 mV limit. The pass device still runs in triode during channel 4's burst.
+
 ## Not run
 
 - Mismatch, except levelshift_absent at ss_3v6_cold. Its five samples all completed, with OUT below 8.4 mV during the VDD ramp, at 3.6 V once VDDD was up, and falling 0.617 to 0.628 us after VDDD was removed (design review, finding 14).
