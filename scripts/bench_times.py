@@ -19,7 +19,7 @@ def run_folders(spec):
         raise TimeError(f"no folder {spec}")
     folders = []
     for top, _, files in os.walk(spec):
-        if "run.sp" in files or "run.log" in files:
+        if {"run.sp", "run.log", "command.log", "command.log.cmd"} & set(files):
             relative = os.path.relpath(top, spec).split(os.sep)
             folders.append((relative[0], "/".join(relative[1:]) or "-", top))
     if not folders:
@@ -29,8 +29,11 @@ def run_folders(spec):
 
 def run_time(folder):
     """Wall time from the deck's writing to the log's last write, and the CPU time of
-    the analyses that ngspice reports with 'rusage time' (None where the deck asks for none)."""
+    the analyses that ngspice reports with 'rusage time' (None where the deck asks for none).
+    A command bench is timed from its command line's writing to its log's last write."""
     deck, log = os.path.join(folder, "run.sp"), os.path.join(folder, "run.log")
+    if not os.path.exists(deck) and not os.path.exists(log):
+        deck, log = os.path.join(folder, "command.log.cmd"), os.path.join(folder, "command.log")
     for path in (deck, log):
         if not os.path.isfile(path):
             raise TimeError(f"{path} is missing")

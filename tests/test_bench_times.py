@@ -34,6 +34,19 @@ def test_known_times(tmp_path):
     assert bench_times.run_time(folders[1][2]) == pytest.approx((30.0, 21.5))
 
 
+def test_command_bench(tmp_path):
+    print("a command bench is timed from its command line to its log")
+    folder = tmp_path / "model" / "typ"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 scripts/model_bench.py\n")
+    (folder / "command.log").write_text("model: done\n")
+    os.utime(folder / "command.log.cmd", (2000.0, 2000.0))
+    os.utime(folder / "command.log", (2600.0, 2600.0))
+    folders = bench_times.run_folders(str(tmp_path))
+    assert [(bench, run) for bench, run, _ in folders] == [("model", "typ")]
+    assert bench_times.run_time(folders[0][2]) == (pytest.approx(600.0), None)
+
+
 def test_no_cpu_line(tmp_path):
     print("a deck that asks for no CPU time gives none, not zero")
     folder = make_run(tmp_path, "refbuf", "typ", 3.0, [])

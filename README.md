@@ -29,6 +29,32 @@ modrail is a four-output, time-multiplexed LDO hard macro for IHP SG13G2. One sh
 
 Each block is one hand-written SPICE subcircuit in spice/. The file spice/modrail.spice connects them in three levels: `modrail_core` (all blocks but the dividers), `modrail_analog` (with the dividers) and `modrail` (with the sequencer). The sequencer is SystemVerilog in rtl/, synthesised by Yosys onto the kit's stdcells.
 
+## Main results
+
+Every figure below comes from run C, the run of .ci/run on a clean clone at commit 961058e, in which signoff/erramp.toml and signoff/modrail.toml both ended SIGNOFF PASS. The error amplifier is simulated as its extracted layout, every other analog block as its schematic, and the sequencer RTL is co-simulated behind stdcell drivers. Worst is the value nearest its limit over the corners typ, slow_cold and fast_hot, the four outputs and, where stated, five fixed-seed mismatch samples at each corner.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Channels regulated, every output at 1 mA | 4 | 4 | every corner |
+| DC output error, frame average, 1 mA | within ±2.5 % | -0.451 % | fast_hot |
+| DC output error with mismatch | within ±2.5 % | -0.678 % | fast_hot, sample 4 |
+| Ripple, every output at 1 mA, 2 us slots | at most 15 mV | 9.52 mV | fast_hot |
+| Settling 1.5 us after the slot opens | at most 3 mV | 2.11 mV | fast_hot |
+| Ripple with 1 us slots (stretch) | at most 8 mV | 6.62 mV | fast_hot |
+| Channels regulated, OUT1 at 1 mA and the others unloaded | 4 | 4 | every corner |
+| Loop phase margin, 10 uA and 1 mA | at least 50 deg | 69.7 deg | slow_cold, 1 mA |
+| Start-up of bias and taps from a 10 us ramp | at most 30 us | 10.09 us | slow_cold |
+| DC output shift across VDD 3.0 to 3.6 V | at most 15 mV | 0.210 mV | fast_hot |
+| Each output at VDD 3.0 and 3.6 V | within ±2.5 % | 0.275 % | slow_cold |
+| Quiescent current, no load, clock running | at most 250 uA | 165.6 uA, without the logic's own 10.1 uA (estimate) | typ |
+| Reference buffer phase margin | at least 50 deg | 72.7 deg | fast_hot |
+| Model ripple against the transistors | at most 25 % | 15.7 % | slow_cold |
+| Logic bench failures, reset test unknowns | 0 | 0, 0 | RTL and gate netlist |
+| Routed sequencer: setup slack, hold slack, violations | at least 0, at least 0, 0 | 73.47 ns, 0.117 ns, 0 | slow and fast, 5 % derate |
+| Drawn error amplifier: DRC, LVS, loop margin, LU.b and wide-line rule check, two planted faults | clean, match, at least 50 deg, 0, caught | clean, match, 69.7 deg, 0, caught | slow_cold, 1 mA |
+
+Three planted faults of signoff/modrail.toml were caught in run C: the reference buffer's Miller capacitor cut to a quarter, a sequencer that drives the pass device in its hold, and one divider unit drawn 10 um too long.
+
 ## Slot timing
 
 A slot is 8 clock periods of the 4 MHz clock, or 4 with SLOT_1US high, and the channels are served in the order 1, 2, 3, 4.
@@ -47,11 +73,9 @@ The slot is held in a two-bit channel counter, which has no illegal value. The S
 
 The clock detector (spice/clock_detector.spice) watches CLK from the VDD domain. When no edge has come for 0.35 to 0.71 us (fast_hot to slow_cold, with mismatch), its FLAG forces every level shifter's output low in the output stage, whatever the latch holds, so every output switch opens, PG is parked and the precharge grounds let go. Its STOP, made at VDDD like BIAS_OK, clears the sequencer as RST_N low does, so READY falls. When the clock returns, FLAG and STOP fall 0.19 to 0.51 us later, and the sequencer restarts through the synchroniser with slot 1 in phases A and B and no hold. The frozen mid-slot state never reaches the switches again.
 
-## Results
+## Datasheet and open items
 
-The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum over the corners, the mismatch worst case, its run and whether it came from the transistors with the drawn and extracted error amplifier, from the model, from a logic simulation or from the routed netlist. Its figures come from the run of .ci/run on a clean clone at commit 135b53e, whose two sign-offs (signoff/erramp.toml and signoff/modrail.toml) both ended SIGNOFF PASS. The run at commit 1d39cec, before the VP preset switches were widened, gave the same figures except the ripple and settling of the frames and the model's ripple.
-
-Every planted fault was caught in that run: three in signoff/modrail.toml (the reference buffer's Miller capacitor cut to a quarter, a sequencer that drives the pass device in its hold, and one divider unit drawn 10 um too long, which moves the model's fitted feedback factor and is caught by the line band row) and two in signoff/erramp.toml (short tie strips and a tenfold load resistor in the drawn core).
+The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum over the corners, the mismatch worst case, its run and whether it came from the transistors with the drawn and extracted error amplifier, from the model, from a logic simulation or from the routed netlist. Its table of electrical characteristics is still that of run B, the run of .ci/run at commit 135b53e, before the clock detector, the forced level shifters and the new sequencer. The rows that run C measured again are in the table above, and every one of them is within 0.03 of its run B figure in its own unit, except the quiescent current (163.3 uA in run B, 165.6 uA in run C, of which 2.1 uA is the clock detector). Its stopped-clock section comes from the review runs of this circuit.
 
 signoff/pending, which CI prints, lists what is still open. Four items carry three recorded attempts: the sequencer logic's VDDD current, for which an estimate from the routed block's power analysis stands in (quiescent_logic), the outputs rising when VDD falls with the outputs charged (power_down), a power-up with RST_N as the only reset (reset_without_power_on) and the run time of CI (ci_time). The others are not yet met or not yet run: the error amplifier's recovery after a starved slot, whose fix is taken back because its erramp sign-off missed a planted fault (starved_slot), the charge into an unloaded output after a clock stop at fast_hot (clock_return_charge), a train of clock stops (clock_stop_train), and the fifth output and load-aware slots (fifth_output, load_aware_slots).
 
@@ -71,24 +95,28 @@ CI runs .ci/run, which does both and then `signoff run` on each configuration in
 
 ## Simulation cost
 
-Each bench runs on one thread. The times below are the wall time of each run in the run of .ci/run at commit 135b53e, read from the times at which each run folder's deck and log were written, where eight runs shared the machine's eight cores and the erramp is simulated as its extraction. The modrail spec check took 2259 s and all of .ci/run took 43 min 40 s, against the aim of about 30 minutes. The same benches took 50 min 56 s at commit 1d39cec, 107 min 0 s at commit 7043861, when the machine ran each frame in about twice the time, and 39 min 48 s on an earlier machine at commit 6bcca50. The transistor runs add up to about 16,000 s, 33 minutes over eight cores, so the aim is not met even with perfect packing, and the item stays open in signoff/pending (ci_time) with three recorded attempts. Most of it is the 18 frame runs (three corners and five mismatch samples at each), which the specification asks for and which design review finding 5 keeps at seven whole frames after READY.
+Each bench runs on one thread. The table gives the wall time and CPU time of every run in run C, as printed by `python3 scripts/bench_times.py build/signoff/modrail/spec`. Wall time runs from the writing of the run's deck (or command line) to the last write of its log, with eight runs sharing the machine's eight cores. CPU time is the analysis time that ngspice reports at the end of each deck; the command benches report none. The whole of .ci/run took 102 min 22 s, of which the spec check of signoff/modrail.toml took 5546 s and signoff/erramp.toml about 5 minutes, with other simulations on the machine for part of the run. This is more than twice the ceiling of 45 minutes and 85 % of CI's limit of 120 minutes, so ci_time stays open in signoff/pending (doc/notes/ci-time-ride-through.md).
+
+The frame, frame_1us, frame_light, quiescent and model frame decks co-simulate the sequencer RTL with a hold of 16 clock periods instead of the product's 96. This is a testbench choice: those rows do not test the power-on hold, which the startup bench covers with the product count.
+
+Each cell gives the wall time and then the CPU time, in seconds.
 
 | Bench | Simulated | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| frame | 84 us, sequencer co-simulated | 569 s | 571 s | 577 s |
-| frame, five mismatch samples at each corner | as frame | 566 to 578 s | 560 to 592 s | 567 to 591 s |
-| frame_1us | 56 us, sequencer co-simulated | 485 s | 488 s | 471 s |
-| frame_light | 84 us, sequencer co-simulated | 539 s | | |
-| startup | 66 us, sequencer co-simulated | 391 s | 376 s | 430 s |
-| quiescent | 66 us, sequencer co-simulated | 191 s | | |
-| model | block fits, the model, and a 66 us transistor frame | 620 s, of which 413 s the frame | 656 s, of which 425 s | 628 s, of which 429 s |
-| loop | two AC sweeps for each channel at each load | 35 to 38 s a load | 43 to 45 s | 26 to 29 s |
-| line | four DC sweeps | 22 s | 22 s | 17 s |
-| refbuf | one AC sweep | 3 s | 5 s | 4 s |
-| flow | the sequencer through the stock OpenROAD flow, no corner | 59 s | | |
-| logic | logic bench and reset test in Icarus, no corner | 10 s | | |
+| frame | 64 us | 1582, 1579 | 1562, 1559 | 1525, 1522 |
+| frame, five mismatch samples at each corner | as frame | 1553 to 1627, 1549 to 1625 | 1387 to 1398, 1385 to 1396 | 1298 to 1367, 1296 to 1365 |
+| frame_1us | 36 us | 1016, 1014 | 1027, 1026 | 963, 961 |
+| frame_light | 64 us | 1345, 1344 | 1325, 1323 | 1285, 1283 |
+| startup | 66 us, product hold | 1093, 1091 | 1038, 1036 | 1097, 1095 |
+| quiescent | 46 us | 520, 518 | | |
+| model | block fits, the model and a 46 us transistor frame | 1411 wall | 1418 wall | 1293 wall |
+| loop | two AC sweeps for each channel, 10 uA and 1 mA | 90 and 81, 88 and 79 | 92 and 113, 90 and 112 | 66 and 63, 65 and 61 |
+| line | four DC sweeps | 42, 41 | 55, 54 | 30, 28 |
+| refbuf | one AC sweep | 4, 4 | 8, 8 | 5, 5 |
+| flow | the sequencer through the stock OpenROAD flow, no corner | 79 wall | | |
+| logic | logic bench and reset test in Icarus, no corner | 58 wall | | |
 
-The frame benches use the KLU solver, which ran a frame at typ alone in 1292 s of CPU against 1421 s with the default solver. The simulator's default relative tolerance of 1e-3 halved every frame run with the same figures, but one start in 22 stopped with a time step too small, so the benches keep 1e-4 (doc/notes/frame-sequencer-simulation-time.md). The whole of signoff/erramp.toml (DRC, LVS, extraction, the loop bench at three corners, the rule check and the two planted faults) took about 2.1 minutes (125 s of checks) in the same run of .ci/run.
+The frame benches use the KLU solver and a relative tolerance of 1e-4 (doc/notes/frame-sequencer-simulation-time.md). The tests run on every core with pytest-xdist and took 3 min 43 s in run C.
 
 The sequencer on the kit's stdcell transistors ran at about 10 s a simulated microsecond alone (benches/blocks/sequencer.sp), which is why the long benches co-simulate its RTL through Verilator.
 

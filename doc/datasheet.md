@@ -83,7 +83,7 @@ The figures come from the review runs clock_stop_low_b and clock_stop_high_c at 
 
 ## Electrical characteristics
 
-These figures come from **run B**, the run of .ci/run on a clean clone at commit 135b53e, in which the sign-offs of signoff/modrail.toml and signoff/erramp.toml both ended SIGNOFF PASS. The error amplifier is simulated as its extracted layout and every other block as its schematic, with the sequencer's RTL co-simulated behind stdcell drivers on transistors. Rows marked model come from the real-number model, fitted in the same run to block simulations at the same corner.
+These figures come from **run B**, the run of .ci/run on a clean clone at commit 135b53e, in which the sign-offs of signoff/modrail.toml and signoff/erramp.toml both ended SIGNOFF PASS. The circuit has since gained the clock detector, the forced level shifters and a new sequencer. Run C, the run of .ci/run at commit 961058e with both sign-offs SIGNOFF PASS, measured every sign-off row again, and the README lists its figures; each is within 0.03 of the run B figure below in its own unit, except the quiescent current, 165.6 uA in run C. The error amplifier is simulated as its extracted layout and every other block as its schematic, with the sequencer's RTL co-simulated behind stdcell drivers on transistors. Rows marked model come from the real-number model, fitted in the same run to block simulations at the same corner.
 
 Min and Max are over the corners typ, slow_cold and fast_hot and over the four outputs; Typ is the range over the four outputs at typ. The mismatch column is the worst of five fixed-seed mismatch samples at each of the three corners, with the corner and sample; the other rows were not simulated with mismatch.
 
