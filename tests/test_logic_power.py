@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+import tempfile
 
 import pytest
 
@@ -14,13 +15,74 @@ HOLD_PARTS_W = {"internal": 9.532814e-06, "switching": 1.605859e-06, "leakage": 
 LOAD_F = 37.8583e-15
 
 
+WINDOW_VCD = """$date
+$end
+$version
+	Icarus Verilog
+$end
+$timescale
+	1ps
+$end
+$scope module power_tb $end
+$var reg 1 ' window_end $end
+$scope module sequencer $end
+$var wire 1 ! clk $end
+$var wire 4 " sel [3:0] $end
+$var wire 4 # on [3:0] $end
+$var wire 1 $ eq $end
+$var wire 1 % drive $end
+$var wire 1 & ready $end
+$scope module _001_ $end
+$var wire 1 ! A $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#1000
+$dumpvars
+0!
+b1 "
+b0 #
+1$
+0%
+0&
+0'
+$end
+#1125
+1!
+#1250
+0!
+b0 "
+#1375
+1!
+b10 "
+b10 #
+0$
+1%
+#1500
+0!
+#2000
+1'
+"""
+
+
 def case(name):
     return os.path.join(HERE, "cases", name)
 
 
+def window_vcd():
+    """Write the known window's VCD, a short text kept here rather than as a waveform file."""
+    folder = tempfile.mkdtemp(prefix="logic_power_")
+    path = os.path.join(folder, "window.vcd")
+    with open(path, "w") as handle:
+        handle.write(WINDOW_VCD)
+    return path
+
+
 def run(log="logic_power_hold.log", json_file="logic_power_hold.json", vcd="logic_power_window.vcd",
         load=None, extra=()):
-    command = [sys.executable, SCRIPT, "--window", "hold", case(log), case(json_file), case(vcd)]
+    vcd_path = window_vcd() if vcd == "logic_power_window.vcd" else case(vcd)
+    command = [sys.executable, SCRIPT, "--window", "hold", case(log), case(json_file), vcd_path]
     if load:
         command += ["--load", case(load)]
     command += list(extra)
