@@ -518,8 +518,9 @@ benches.
        testbench choice, the tests run on every core, and the clock detector takes its
        clock complement from VDDD, which removed slow edges that cost the frame runs time
        points.
-     - .ci/run prints its time; see the README. Open while above 45 minutes, in
-       signoff/pending (ci_time).
+     - .ci/run prints its time. Run C (961058e, clean clone) took 102 min 22 s, with
+       each 64 us frame run at 1,300 to 1,600 s of CPU (doc/notes/ci-time-ride-through.md).
+       Open, in signoff/pending (ci_time).
 
 Review of the changed plan
 --------------------------
