@@ -7,6 +7,7 @@
 .include spice/pass_stage.spice
 .include spice/divider.spice
 .include spice/levelshift.spice
+.include spice/shift_control.spice
 .include spice/modrail.spice
 .include benches/include/held_channel.spice
 .param iload=1m

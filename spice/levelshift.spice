@@ -1,5 +1,6 @@
 * Level shifter VDDD to VDD
-.subckt levelshift VDDD VDD VSS IN OUT OUTB FORCE
+* ABSENT (VDDD below threshold) and FORCEB come from the shared shift_control block.
+.subckt levelshift VDDD VDD VSS IN OUT OUTB FORCE FORCEB ABSENT
 
 * input inverter on VDDD
 xminp INB IN VDDD VDDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -16,40 +17,10 @@ xmupb QB Q VDD VDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 * force OUT low while VDDD is absent
 xmforce QB ABSENT VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* VDDD detector
-* ABSENT is high while VDDD is below the NMOS threshold. The pull-up stack of eight
-* 0.3u/10u draws 0.2 to 0.55 uA while VDDD is up, which is the only static current of
-* the block. No device is longer than 10 um: at 20 um and more the kit's PSP model
-* drove the floating nodes of the stack to -13 V while VDD ramped, and one
-* mismatch sample of the frame bench stopped there with a time step too small.
-* The PRESENT feedback then snaps ABSENT to VDD, and the gate capacitor lifts it
-* while VDD ramps.
-xmsense ABSENT VDDD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmweak1 WEAK1 VSS VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmweak2 WEAK2 VSS WEAK1 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmweak3 WEAK3 VSS WEAK2 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmweak4 WEAK4 VSS WEAK3 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmweak5 WEAK5 VSS WEAK4 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmweak6 WEAK6 VSS WEAK5 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmweak7 WEAK7 VSS WEAK6 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmweak8 ABSENT VSS WEAK7 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 0.3u/10u: four times the W/L of the 0.3u/40u it replaces, enough to beat
-* leakage, and xmsense still wins at ss, -40 C, VDD 3.6 V and VDDD 1.08 V in every
-* mismatch sample of levelshift_absent. One device, not a stack: the node between two
-* hold devices floated when PRESENT rose, was lifted 0.4 V above VDD through their
-* gates, and the startup bench stopped there with a time step too small.
-xmhold ABSENT PRESENT VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpresp PRESENT ABSENT VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpresn PRESENT ABSENT VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 4u/4u gate: about 70 fF to VDD
-xmpreset VDD ABSENT VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
 * force in the output stage
 * FORCE high pulls O1 low and B1 high, so OUT falls and OUTB rises whatever
 * the latch holds. The latch is left alone, so a forced shifter draws nothing
 * from VDDD while IN holds Q low through the 8u pull-down.
-xmfp FORCEB FORCE VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmfn FORCEB FORCE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output buffers
 * tapered by 5 to drive 2 pF of switch gates within 10 ns at ss -40 C

@@ -15,17 +15,18 @@ xpass VDD_PASS VSS eao OUT1 OUT2 OUT3 OUT4
 + sel1_h sel1_hb sel2_h sel2_hb sel3_h sel3_hb sel4_h sel4_hb
 + on1_h on1_hb on2_h on2_hb on3_h on3_hb on4_h on4_hb drive_h drive_hb ib_buf pass_stage
 
-* level shifters
-xls_sel1 VDDD_SHIFT VDD_SHIFT VSS SEL1 sel1_h sel1_hb FORCE levelshift
-xls_sel2 VDDD_SHIFT VDD_SHIFT VSS SEL2 sel2_h sel2_hb FORCE levelshift
-xls_sel3 VDDD_SHIFT VDD_SHIFT VSS SEL3 sel3_h sel3_hb FORCE levelshift
-xls_sel4 VDDD_SHIFT VDD_SHIFT VSS SEL4 sel4_h sel4_hb FORCE levelshift
-xls_on1 VDDD_SHIFT VDD_SHIFT VSS ON1 on1_h on1_hb FORCE levelshift
-xls_on2 VDDD_SHIFT VDD_SHIFT VSS ON2 on2_h on2_hb FORCE levelshift
-xls_on3 VDDD_SHIFT VDD_SHIFT VSS ON3 on3_h on3_hb FORCE levelshift
-xls_on4 VDDD_SHIFT VDD_SHIFT VSS ON4 on4_h on4_hb FORCE levelshift
-xls_equ VDDD_SHIFT VDD_SHIFT VSS EQ equ_h equ_hb FORCE levelshift
-xls_drive VDDD_SHIFT VDD_SHIFT VSS DRIVE drive_h drive_hb FORCE levelshift
+* level shifters, with their shared VDDD detector and FORCE complement
+xshiftctl VDDD_SHIFT VDD_SHIFT VSS FORCE forceb absent shift_control
+xls_sel1 VDDD_SHIFT VDD_SHIFT VSS SEL1 sel1_h sel1_hb FORCE forceb absent levelshift
+xls_sel2 VDDD_SHIFT VDD_SHIFT VSS SEL2 sel2_h sel2_hb FORCE forceb absent levelshift
+xls_sel3 VDDD_SHIFT VDD_SHIFT VSS SEL3 sel3_h sel3_hb FORCE forceb absent levelshift
+xls_sel4 VDDD_SHIFT VDD_SHIFT VSS SEL4 sel4_h sel4_hb FORCE forceb absent levelshift
+xls_on1 VDDD_SHIFT VDD_SHIFT VSS ON1 on1_h on1_hb FORCE forceb absent levelshift
+xls_on2 VDDD_SHIFT VDD_SHIFT VSS ON2 on2_h on2_hb FORCE forceb absent levelshift
+xls_on3 VDDD_SHIFT VDD_SHIFT VSS ON3 on3_h on3_hb FORCE forceb absent levelshift
+xls_on4 VDDD_SHIFT VDD_SHIFT VSS ON4 on4_h on4_hb FORCE forceb absent levelshift
+xls_equ VDDD_SHIFT VDD_SHIFT VSS EQ equ_h equ_hb FORCE forceb absent levelshift
+xls_drive VDDD_SHIFT VDD_SHIFT VSS DRIVE drive_h drive_hb FORCE forceb absent levelshift
 
 * estimated wire loads, 100 to 300 um runs at about 0.1 fF/um
 xcw_t125 t125 VSS cparasitic c=40f
@@ -61,6 +62,8 @@ xcw_equ EQ VSS cparasitic c=20f
 xcw_drive DRIVE VSS cparasitic c=20f
 xcw_biasok BIAS_OK VSS cparasitic c=20f
 xcw_force FORCE VSS cparasitic c=200f
+xcw_forceb forceb VSS cparasitic c=100f
+xcw_absent absent VSS cparasitic c=100f
 .ends modrail_core
 
 .subckt modrail_analog VDD VDDD VSS VREF OUT1 OUT2 OUT3 OUT4 SEL1 SEL2 SEL3 SEL4 ON1 ON2 ON3 ON4 EQ DRIVE BIAS_OK FORCE

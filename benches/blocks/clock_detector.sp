@@ -41,17 +41,21 @@ xdut VDD VDDD 0 CLK FLAG STOP clock_detector
 * point of one mismatch sample at slow_cold failed with a singular matrix at T2.
 .ic v(xdut.T1)=0 v(xdut.T2)=0
 
-* FLAG drives the FORCE inputs of ten level shifters, each behind 20 fF of wire
-xls1 VDDDL VDDL 0 0 O1 OB1 FLAG levelshift
-xls2 VDDDL VDDL 0 0 O2 OB2 FLAG levelshift
-xls3 VDDDL VDDL 0 0 O3 OB3 FLAG levelshift
-xls4 VDDDL VDDL 0 0 O4 OB4 FLAG levelshift
-xls5 VDDDL VDDL 0 0 O5 OB5 FLAG levelshift
-xls6 VDDDL VDDL 0 0 O6 OB6 FLAG levelshift
-xls7 VDDDL VDDL 0 0 O7 OB7 FLAG levelshift
-xls8 VDDDL VDDL 0 0 O8 OB8 FLAG levelshift
-xls9 VDDDL VDDL 0 0 O9 OB9 FLAG levelshift
-xls10 VDDDL VDDL 0 0 O10 OB10 FLAG levelshift
+* FLAG drives the FORCE inputs of ten level shifters, each behind 20 fF of wire,
+* and their shared controls
+xctl VDDDL VDDL 0 FLAG FORCEB ABSENT shift_control
+cforcebwire FORCEB 0 100f
+cabsentwire ABSENT 0 100f
+xls1 VDDDL VDDL 0 0 O1 OB1 FLAG FORCEB ABSENT levelshift
+xls2 VDDDL VDDL 0 0 O2 OB2 FLAG FORCEB ABSENT levelshift
+xls3 VDDDL VDDL 0 0 O3 OB3 FLAG FORCEB ABSENT levelshift
+xls4 VDDDL VDDL 0 0 O4 OB4 FLAG FORCEB ABSENT levelshift
+xls5 VDDDL VDDL 0 0 O5 OB5 FLAG FORCEB ABSENT levelshift
+xls6 VDDDL VDDL 0 0 O6 OB6 FLAG FORCEB ABSENT levelshift
+xls7 VDDDL VDDL 0 0 O7 OB7 FLAG FORCEB ABSENT levelshift
+xls8 VDDDL VDDL 0 0 O8 OB8 FLAG FORCEB ABSENT levelshift
+xls9 VDDDL VDDL 0 0 O9 OB9 FLAG FORCEB ABSENT levelshift
+xls10 VDDDL VDDL 0 0 O10 OB10 FLAG FORCEB ABSENT levelshift
 cflagwire FLAG 0 200f
 
 * STOP drives one stdcell input and 20 fF

@@ -12,13 +12,17 @@ vforce FORCES 0 pwl(0 0 200n 0 202n {vdd} 600n {vdd} 602n 0)
 rforce FORCES FORCE 1k
 
 * switch gates of one channel as the load
-xdut VDDD VDD 0 IN OUT OUTB FORCE levelshift
+* the shared controls, with the gates of the other nine shifters (about 4 fF each) and 150 fF of wire
+xctl VDDD VDD 0 FORCE FORCEB ABSENT shift_control
+cforceb FORCEB 0 190f
+cabsent ABSENT 0 190f
+xdut VDDD VDD 0 IN OUT OUTB FORCE FORCEB ABSENT levelshift
 cout OUT 0 2p
 coutb OUTB 0 2p
 
 .control
 set num_threads=1
-save v(IN) v(FORCE) v(OUT) v(OUTB) v(VDD) v(VDDD) i(vdd) i(vddd)
+save v(IN) v(FORCE) v(FORCEB) v(OUT) v(OUTB) v(VDD) v(VDDD) i(vdd) i(vddd)
 tran 0.05n 800n
 
 * levels

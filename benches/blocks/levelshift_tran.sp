@@ -10,7 +10,11 @@ vin INS 0 pwl(0 0 50n 0 52n {vddd} 150n {vddd} 152n 0)
 rin INS IN 1k
 
 * switch gates of one channel as the load
-xdut VDDD VDD 0 IN OUT OUTB 0 levelshift
+* the shared controls, with the gates of the other nine shifters (about 4 fF each) and 150 fF of wire
+xctl VDDD VDD 0 0 FORCEB ABSENT shift_control
+cforceb FORCEB 0 190f
+cabsent ABSENT 0 190f
+xdut VDDD VDD 0 IN OUT OUTB 0 FORCEB ABSENT levelshift
 cout OUT 0 2p
 coutb OUTB 0 2p
 

@@ -13,8 +13,12 @@ vdrvdrv DRIVES 0 pwl(0 0 250n 0 252n {vddd} 1.8u {vddd} 1.802u 0)
 rdrive DRIVES DRIVEL 1k
 
 * level shifters for channel 4 and DRIVE
-xlson4 VDDD VDD 0 ON4L ON4 ON4B 0 levelshift
-xlsdrive VDDD VDD 0 DRIVEL DRIVE DRIVEB 0 levelshift
+* the shared controls, with the gates of the other eight shifters (about 4 fF each) and 140 fF of wire
+xctl VDDD VDD 0 0 FORCEB ABSENT shift_control
+cforceb FORCEB 0 170f
+cabsent ABSENT 0 170f
+xlson4 VDDD VDD 0 ON4L ON4 ON4B 0 FORCEB ABSENT levelshift
+xlsdrive VDDD VDD 0 DRIVEL DRIVE DRIVEB 0 FORCEB ABSENT levelshift
 
 * other channels held open
 von1 ON1 0 0
