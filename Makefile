@@ -8,15 +8,27 @@ PYTHON ?= python3
 
 RTL := rtl/slot_sequencer.sv
 
-.PHONY: FORCE all rtl cosim gds picture rtl_check logic test clean signoff crossings crossing-loop crossing-frame review flow datasheet-plots model-records
+.PHONY: FORCE all rtl cosim steps gds picture rtl_check logic test clean signoff crossings crossing-loop crossing-frame review flow datasheet-plots model-records
 
-all: rtl cosim gds
+all: rtl cosim steps gds
 
 rtl: build/rtl/slot_sequencer.spice build/rtl/sg13g2_stdcell.spice
 
 cosim: build/cosim/sequencer_cosim.so build/cosim/sequencer_cosim_frame.so
 
 gds: build/gds/erramp.gds
+
+# Sources whose corners hold the time steps short through the power-up of the whole-macro
+# benches: the frame benches ramp their supplies in 1 us, the startup bench in 10 us
+steps: build/steps/frame.spice build/steps/startup.spice
+
+build/steps/frame.spice: scripts/power_up_steps.py Makefile
+	mkdir -p build/steps
+	$(PYTHON) scripts/power_up_steps.py 300 1600 4 >$@
+
+build/steps/startup.spice: scripts/power_up_steps.py Makefile
+	mkdir -p build/steps
+	$(PYTHON) scripts/power_up_steps.py 300 12000 4 >$@
 
 # Synthesise onto the kit's stdcells
 build/rtl/slot_sequencer.json: $(RTL) scripts/synth.ys
@@ -44,7 +56,7 @@ build/cosim/sequencer_cosim.so: $(RTL) benches/cosim/sequencer_cosim.v
 
 # Build the frame benches' library with a shorter hold, at least 3 periods since the count wraps below that
 # The stamp file holds the count, so that a new FRAME_HOLD_CYCLES rebuilds the library.
-FRAME_HOLD_CYCLES ?= 16
+FRAME_HOLD_CYCLES ?= 3
 build/cosim/frame_hold_cycles: FORCE
 	@test "$(FRAME_HOLD_CYCLES)" -ge 3 -a "$(FRAME_HOLD_CYCLES)" -le 130 2>/dev/null || { echo "FRAME_HOLD_CYCLES = $(FRAME_HOLD_CYCLES), not 3 to 130" >&2; exit 1; }
 	@mkdir -p build/cosim
@@ -52,8 +64,11 @@ build/cosim/frame_hold_cycles: FORCE
 
 build/cosim/sequencer_cosim_frame.so: $(RTL) benches/cosim/sequencer_cosim_frame.v build/cosim/frame_hold_cycles
 	rm -rf build/cosim/sequencer_cosim_frame_obj_dir $@
-	mkdir -p build/cosim
-	cd build/cosim && ngspice -b vlnggen -GHOLD_CYCLES=$(FRAME_HOLD_CYCLES) ../../benches/cosim/sequencer_cosim_frame.v ../../$(RTL) >vlnggen_frame.log 2>&1 || { tail -20 vlnggen_frame.log; exit 1; }
+	mkdir -p build/cosim/frame_source
+	# ngspice takes a -G option for itself, so the count goes into a copy of the wrapper
+	sed 's/parameter int HOLD_CYCLES = [0-9]*/parameter int HOLD_CYCLES = $(FRAME_HOLD_CYCLES)/' benches/cosim/sequencer_cosim_frame.v >build/cosim/frame_source/sequencer_cosim_frame.v
+	@grep -q 'parameter int HOLD_CYCLES = $(FRAME_HOLD_CYCLES)$$' build/cosim/frame_source/sequencer_cosim_frame.v || { echo "the hold count did not reach the wrapper" >&2; exit 1; }
+	cd build/cosim && ngspice -b vlnggen frame_source/sequencer_cosim_frame.v ../../$(RTL) >vlnggen_frame.log 2>&1 || { tail -20 vlnggen_frame.log; exit 1; }
 	@test -f $@ || { tail -20 build/cosim/vlnggen_frame.log; echo "vlnggen wrote no $@" >&2; exit 1; }
 
 FORCE:

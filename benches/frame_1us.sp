@@ -5,13 +5,13 @@ modrail frame, 1 us slots, 1 mA loads
 .param slot_mode=1 iload=1m
 .param iload1={iload} iload2={iload} iload3={iload} iload4={iload}
 .include benches/include/frame_circuit.spice
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-3 rshunt=1e12 klu
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out1) v(out2) v(out3) v(out4) v(on1) v(on2) v(on3) v(on4) v(ready) v(xanalog.xcore.eao) i(vsense1) i(vsense2) i(vsense3) i(vsense4)
 + v(xanalog.xcore.on1_h) v(xanalog.xcore.on1_hb) v(xanalog.xcore.on2_h) v(xanalog.xcore.on2_hb) v(xanalog.xcore.on3_h) v(xanalog.xcore.on3_hb) v(xanalog.xcore.on4_h) v(xanalog.xcore.on4_hb)
-tran 20n 36u uic
+tran 20n 31.5u uic
 wrdata frame.txt v(out1) v(out2) v(out3) v(out4) v(on1) v(on2) v(on3) v(on4) v(ready) v(xanalog.xcore.eao) i(vsense1) i(vsense2) i(vsense3) i(vsense4)
 + v(xanalog.xcore.on1_h) v(xanalog.xcore.on1_hb) v(xanalog.xcore.on2_h) v(xanalog.xcore.on2_hb) v(xanalog.xcore.on3_h) v(xanalog.xcore.on3_hb) v(xanalog.xcore.on4_h) v(xanalog.xcore.on4_hb)
 

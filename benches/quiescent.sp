@@ -81,7 +81,7 @@ save v(ready) v(on1) i(vsupply) i(vsupplyd)
 + i(vddd_bias) i(vddd_shift) i(vddd_detect) i(vddd_sequencer)
 + i(vdivider1) i(vdivider2) i(vdivider3) i(vdivider4)
 + v(out1) v(out2) v(out3) v(out4) v(esr1) v(esr2) v(esr3) v(esr4)
-tran 20n 46u uic
+tran 20n 36.5u uic
 
 * average over three whole frames, from the second channel 1 slot after READY
 meas tran frame_start when v(on1)=0.6 rise=2

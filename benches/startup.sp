@@ -2,7 +2,14 @@ modrail start-up from a 10 us supply ramp
 .include benches/cosim/sequencer_cosim.spice
 .include benches/cosim/rtl_product.spice
 .include spice/modrail.spice
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-3 rshunt=1e12 klu
+
+* power-up time steps
+* At reltol 1e-3 the solver takes steps of 15 to 20 ns through the power-up, which stopped
+* the frame runs where the clock detector lets the level shifters go. The corners of this
+* source, every 4 ns from 0.3 to 12 us (make steps), hold the steps short through the
+* 10 us ramp.
+.include $ROOT/build/steps/startup.spice
 
 * supplies ramped together in 10 us behind their source resistance
 vsupply vdd_src 0 pwl(0 0 10u {vdd})

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module sequencer_cosim_frame #(
-    parameter int HOLD_CYCLES = 16
+    parameter int HOLD_CYCLES = 3
 ) (
     input  logic [4:0]  in,
     output logic [10:0] out

@@ -9,6 +9,15 @@ vreference vref_src 0 pwl(0 0 1u 1.2)
 rreference vref_src vref 1k
 creference vref 0 1p
 
+* power-up time steps
+* The frame decks run at reltol 1e-3. Through the power-up, where the bias starts, the
+* clock detector lets the level shifters go, the solver then
+* took steps of 15 to 20 ns and stopped with a time step too small in about half of the
+* starts, and in one of 21 with a corner every 8 ns. The corners of this source, every
+* 4 ns from 0.3 to 1.6 us (make steps), hold the steps there. A pulse train does not
+* do it, because the simulator sets no breakpoint at its corners.
+.include $ROOT/build/steps/frame.spice
+
 * clock and controls, 2 ns edges through the SoC driver resistance
 vclock clk_src 0 pulse(0 {vddd} 125n 2n 2n 123n 250n)
 rclock clk_src clk 100
