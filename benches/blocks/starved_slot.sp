@@ -36,8 +36,8 @@ ron4 on4_src on4 1k
 requ equ_src equ 1k
 rdrive drive_src drive 1k
 
-* macro without its sequencer
-xanalog vdd vddd 0 vref pin1 pin2 pin3 pin4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_analog
+* macro without its sequencer, detector flag low as with the clock running
+xanalog vdd vddd 0 vref pin1 pin2 pin3 pin4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok 0 modrail_analog
 
 * output current sense
 vsense1 pin1 out1 0

@@ -21,8 +21,9 @@ vmode mode_src 0 {slot_mode*vddd}
 rmode mode_src slot_1us 1k
 
 * macro, with the sequencer RTL behind stdcell drivers
-xanalog vdd vddd 0 vref pin1 pin2 pin3 pin4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok modrail_analog
-xsequencer vddd 0 clk rst_n slot_1us bias_ok sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive ready sequencer_cosim
+xanalog vdd vddd 0 vref pin1 pin2 pin3 pin4 sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive bias_ok force modrail_analog
+xdetect vdd vddd 0 clk force stop clock_detector
+xsequencer vddd 0 clk rst_n slot_1us bias_ok stop sel1 sel2 sel3 sel4 on1 on2 on3 on4 equ drive ready sequencer_cosim
 
 * output current sense
 vsense1 pin1 out1 0
