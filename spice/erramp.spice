@@ -109,6 +109,19 @@ xcasp2 EAO VCP XP2 VDD sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd
 xtop1 XP1 Y1 VDD VDD sg13_hv_pmos w=12u l=2.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xtop2 XP2 Y1 VDD VDD sg13_hv_pmos w=12u l=2.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
+* folding node clamps
+* A slot that ends far from target steers the whole tail into one folding node, which
+* then rises until its cascode is cut off and the input pair is in triode. The diodes hold
+* that node near 0.8 V instead, so the branch recovers within phase B, and they are off at
+* the 0.23 V bias. The shared sink never joins XN1 and XN2, because the diode of the lower
+* node is reverse biased. Diodes straight to VSS stopped the loop bench's operating point
+* search at slow_cold.
+* 10u/0.5u diodes: hold the node at 0.79 V with the 7.5 uA tail surplus at typ
+* 20u/4u sink: 10 uA from NBIAS, four units of the 2.5 uA sink, above the surplus
+xclamp1 XN1 XN1 CL VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xclamp2 XN2 XN2 CL VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xclsink CL NBIAS VSS VSS sg13_hv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+
 * gain-setting load
 * 0.8 Mohm rhigh then 0.8 Mohm rppd: DC gain near 50 dB, half the rhigh temperature drift,
 * and the larger rppd capacitance sits behind the rhigh half, away from EAO
