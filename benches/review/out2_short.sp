@@ -1,5 +1,6 @@
 modrail frame with OUT2 shorted for 20 us, OUT3 unloaded, the others at 1 mA
 .include benches/cosim/sequencer_cosim.spice
+.include benches/cosim/rtl_product.spice
 .include spice/modrail.spice
 .param slot_mode=0 iload1=1m iload2=1m iload3=0 iload4=1m
 

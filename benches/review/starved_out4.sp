@@ -1,5 +1,6 @@
 modrail frame after starved OUT4 slots, every output unloaded
 .include benches/cosim/sequencer_cosim.spice
+.include benches/cosim/rtl_product.spice
 .include spice/modrail.spice
 .param slot_mode=0 iload1=0 iload2=0 iload3=0 iload4=0
 
