@@ -122,11 +122,11 @@ xtop2 XP2 Y1 VDD VDD sg13_hv_pmos w=12u l=2.5u ng=1 as=4.08p ad=4.08p ps=24.68u 
 * kicked INF through XN1.
 * 10u/0.5u diodes: hold the node at 0.78 V with the 7.5 uA tail surplus at typ
 * 20u/4u sink: 10 uA, four units of the 2.5 uA sink, above the surplus
-* 1u/0.5u hold switch: little charge into NBIAS and the held gate as phase B opens
+* 2u/0.5u hold switch: a 1u unit draws its Metal2 bars 0.1 um apart (M2.b)
 xclamp1 XN1 XN1 CL VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xclamp2 XN2 XN2 CL VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xclsink CL CG VSS VSS sg13_hv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xclhold NBIAS IDLE CG VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclhold NBIAS IDLE CG VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * idle detect
 * IDLE is high in phase A only, while every SELi is low.
