@@ -64,9 +64,7 @@ sprecharge3 target3 out3 precharge 0 precharge_switch
 sprecharge4 target4 out4 precharge 0 precharge_switch
 .model precharge_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
 
-* KLU is left out, as in frame_10ua: with the folding node clamps it stopped at 1.04 us with
-* a time step too small, where the default solver runs on.
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames
