@@ -20,13 +20,12 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" 
 ROWS = [
     ("res", "xrloadh xrloadp"),
     ("n", "xsr1n xsr2n xsr3n xsr4n xeqn xpren xsf1n xsf2n xsf3n xsf4n xnbdio xcndio xcpsnk xrepn xtailn"),
-    ("n", "xpsel1 xpsel2 xpsel3 xpsel4 xprec xpgnd1 xpgnd2 xpgnd3 xpgnd4"
-          " xclamp1 xclamp2 xclsink xclhold xidn1 xidn2 xidn3 xidn4"),
+    ("n", "xpsel1 xpsel2 xpsel3 xpsel4 xprec xpgnd1 xpgnd2 xpgnd3 xpgnd4"),
     ("n", "dummy:xsink1 xsink1 xsink2 xsink1 xsink2 xsink1 xsink2 xsink1 xsink2 xsink1 xsink2 dummy:xsink1"),
     ("n", "dummy:xinnr xinnr xinnf xinnf xinnr dummy:xinnr xcasn1 xcasn2"),
     ("p", "xsr1p xsr2p xsr3p xsr4p xeqp xprep xsf1p xsf2p xsf3p xsf4p"
           " xbiasp xbiasn xnbsrc xcnsrc xcpdio xtailp xrepb"),
-    ("p", "dummy:xtop1 xtop1 xtop2 dummy:xtop1 xcasp1 xcasp2 xidp1 xidp2 xidp3 xidp4 xrepa"),
+    ("p", "dummy:xtop1 xtop1 xtop2 dummy:xtop1 xcasp1 xcasp2 xrepa"),
     ("p", "dummy:xinpr xinpr xinpf xinpf xinpr xinpr xinpf xinpf xinpr dummy:xinpr"),
 ]
 

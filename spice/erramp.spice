@@ -109,37 +109,6 @@ xcasp2 EAO VCP XP2 VDD sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd
 xtop1 XP1 Y1 VDD VDD sg13_hv_pmos w=12u l=2.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xtop2 XP2 Y1 VDD VDD sg13_hv_pmos w=12u l=2.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
-* folding node clamps
-* A slot that ends far from target steers the whole tail into one folding node, which then
-* rises until its cascode is cut off and the input pair is in triode. The diodes hold that
-* node near 0.8 V instead, so the branch is back at its bias early in phase B, and they are
-* off at the 0.23 V bias. The shared sink never joins XN1 and XN2, because the diode of the
-* lower node is reverse biased.
-* The sink gate is sampled from NBIAS in phase A and held through phases B and C. A channel
-* held in phase C, as in the loop bench, leaves the gate at VSS in the operating point, so
-* the clamps are open there. With the gate on NBIAS the loop bench with the planted load
-* fault found no valid operating point at slow_cold, and a sample let go as phase C opens
-* kicked INF through XN1.
-* 10u/0.5u diodes: hold the node at 0.78 V with the 7.5 uA tail surplus at typ
-* 20u/4u sink: 10 uA, four units of the 2.5 uA sink, above the surplus
-* 2u/0.5u hold switch: a 1u unit draws its Metal2 bars 0.1 um apart (M2.b)
-xclamp1 XN1 XN1 CL VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xclamp2 XN2 XN2 CL VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xclsink CL CG VSS VSS sg13_hv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xclhold NBIAS IDLE CG VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* idle detect
-* IDLE is high in phase A only, while every SELi is low.
-* 2u/0.5u: minimum-style NOR into one small gate
-xidp1 VDD SEL1 ID1 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xidp2 ID1 SEL2 ID2 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xidp3 ID2 SEL3 ID3 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xidp4 ID3 SEL4 IDLE VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xidn1 IDLE SEL1 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xidn2 IDLE SEL2 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xidn3 IDLE SEL3 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xidn4 IDLE SEL4 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
 * gain-setting load
 * 0.8 Mohm rhigh then 0.8 Mohm rppd: DC gain near 50 dB, half the rhigh temperature drift,
 * and the larger rppd capacitance sits behind the rhigh half, away from EAO
