@@ -10,7 +10,8 @@ bench while the first macro was built. The changes to the plan that followed wer
 a reader with no part in them (findings 24 to 26). Finding 27 came from the reset test of
 the logic bench. Findings 28 to 31 came from the supplies tried for finding 13. Findings 32 to 38 came from a
 reading of the signed-off macro, and findings 39 to 43 from a reading of the plan for the
-ride-through repairs and the new modes.
+ride-through repairs and the new modes. Findings 44 to 46 came from a reader with no part
+in the level shifters' shared controls, who read that change against the specification.
 
 The last column says which test or run covers the finding, and whether it has been run.
 Every figure names its bench, corner and commit, and whether the error amplifier was
@@ -455,7 +456,12 @@ benches.
        60.1). Review run out2_short (typ): OUT3 kick_charge_pc -2.08, drift -0.014 mV a
        frame. With the clamps, signoff/erramp.toml no longer caught its planted fault
        erramp_load_tenfold (the loop bench found no operating point at slow_cold), so the
-       fix is not in the main line yet. Open, in signoff/pending (starved_slot).
+       fix was taken back. A third form, clamps into a shared sink whose gate is a phase-A
+       sample of NBIAS, passed signoff/erramp.toml with both faults caught and opened every
+       slot 1 at the preset level, but OUT1 still took 53.0 pC (typ) and 32.0 pC
+       (slow_cold) in the starved_out4 review runs (b5a4bc8, extracted), mostly as the
+       preset current into an unloaded output near target, and it was taken back too.
+       Open, in signoff/pending (starved_slot).
    * - 33
      - With CLK held low from 20 ns into slot 1's phase B, EQ holds EAO at VX, DRIVE
        releases PG and the preset joins OUT1 to VP, so the replica current flows into OUT1
@@ -586,3 +592,50 @@ yet.
        CPU budget per bench.
      - The short hold is in. The README records the wall and CPU time of every bench.
        Chaining applies to the new modes, which are not built yet.
+
+Shared level-shifter controls
+-----------------------------
+
+The ten level shifters used to carry a VDDD detector and a FORCE inverter each. One
+shift_control block now serves them all (spice/shift_control.spice): a single VDDD
+detector drives an ABSENT line to every shifter's xmforce, and a single inverter drives
+FORCEB to every NAND stage. This takes 150 devices out of the shifters and adds 15, and
+it cuts the detectors' static current from ten stacks to one. The change was given, with
+the specification and the plan, to a reader with no part in it, who read the netlists and
+ran levelshift_absent and levelshift_force once each at slow_cold. The reader found no
+fault that costs a row or a requirement of the specification, and listed three costs
+outside it (findings 44 to 46). The power-up, VDDD removal, VDD absence, clock-stop and
+release cases and the line drive were worked through with no fault found. Mismatch, the
+crossings and the whole-macro benches were not part of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - 44
+     - The ABSENT and FORCEB lines are shared. ABSENT stuck high makes every shifter with
+       IN high draw 60 to 100 uA through its latch; FORCEB stuck low holds every OUTB
+       high, so every switch loses its PMOS half and OUT4 is not regulated at ss, 3.0 V,
+       105 C. FORCE was already shared.
+     - Minor
+     - None. The specification has no defect-tolerance row, and a stuck line is a
+       manufacturing defect that production test finds like any other open or short.
+     - By reading only.
+   * - 45
+     - The plan's block table still lists a six-port level shifter and no shift_control.
+     - Minor
+     - The README's block diagram and the datasheet name shift_control and the new
+       ports.
+     - Documents.
+   * - 46
+     - The block benches loaded FORCEB and ABSENT with 140 and 130 fF, which allows about
+       2 fF for each 2u/0.45u gate, where the preset device's own figure gives about 4 fF.
+     - Minor
+     - The benches now load each line with 190 fF (nine gates and 150 fF of wire).
+     - levelshift_force, levelshift_absent and levelshift_tran rerun with the new loads
+       (see doc/notes/levelshift-shared-controls.md).

@@ -10,12 +10,12 @@ rreference vref_src vref 1k
 creference vref 0 1p
 
 * power-up time steps
-* The frame decks run at reltol 1e-3. Through the power-up, where the bias starts, the
-* clock detector lets the level shifters go, the solver then
-* took steps of 15 to 20 ns and stopped with a time step too small in about half of the
-* starts, and in one of 21 with a corner every 8 ns. The corners of this source, every
-* 4 ns from 0.3 to 1.6 us (make steps), hold the steps there. A pulse train does not
-* do it, because the simulator sets no breakpoint at its corners.
+* The frame decks run at reltol 1e-3. Through the power-up, where the bias starts and the
+* clock detector lets the level shifters go, the solver then took steps of 15 to 20 ns
+* and stopped with a time step too small in about half of the starts, and in one of 21
+* with a corner every 8 ns. The corners of this source, every 4 ns from 0.3 to 1.6 us
+* (make steps), hold the steps there. A pulse train does not do it, because the
+* simulator sets no breakpoint at its corners.
 .include $ROOT/build/steps/frame.spice
 
 * clock and controls, 2 ns edges through the SoC driver resistance
@@ -57,7 +57,9 @@ bload4 out4 0 i = {iload4}/(1 + exp(-40*(v(ready) - 0.6)))
 * The run starts from zero without an operating point, because the operating point of the
 * whole macro with the co-simulated sequencer does not converge. The targets follow the
 * supply ramp, so that no output rises above VDD, and the switches open at 3 us, ten
-* time constants of the hold capacitor and its ESR after the ramp.
+* time constants of the hold capacitor and its ESR after the ramp. With the frame
+* library's short hold READY rises at about 1.9 us, and the targets carry the loads
+* from then until 3 us.
 vprecharge precharge 0 pwl(0 1 3u 1 3.002u 0)
 vtarget1 target1 0 pwl(0 0 1u 1.0)
 vtarget2 target2 0 pwl(0 0 1u 1.2)

@@ -22,10 +22,12 @@ modrail is a four-output, time-multiplexed LDO hard macro for IHP SG13G2. One sh
     +-> divider x4 (rppd, R1 = R2) -> FB1..4 -> erramp
 
  CLK RST_N SLOT_1US -> slot_sequencer (sg13g2_stdcell, VDDD) -> 10 level shifters -> switches
-                                 +-> READY                           ^ FORCE
- CLK -> clock_detector (VDD) -- FLAG -------------------------------+
+                                 +-> READY                           ^ FORCE, FORCEB, ABSENT
+ CLK -> clock_detector (VDD) -- FLAG -> shift_control (VDDD detector) +
                              +- STOP -> slot_sequencer (asynchronous clear)
 ```
+
+The ten level shifters share one shift_control block, which holds the VDDD detector that forces every shifter's output low while VDDD is absent (ABSENT) and the complement of the clock detector's FLAG for the shifters' NAND stages (FORCEB).
 
 Each block is one hand-written SPICE subcircuit in spice/. The file spice/modrail.spice connects them in three levels: `modrail_core` (all blocks but the dividers), `modrail_analog` (with the dividers) and `modrail` (with the sequencer). The sequencer is SystemVerilog in rtl/, synthesised by Yosys onto the kit's stdcells.
 
@@ -97,7 +99,7 @@ CI runs .ci/run, which does both and then `signoff run` on each configuration in
 
 Each bench runs on one thread. The table gives the wall time and CPU time of every run in run C, as printed by `python3 scripts/bench_times.py build/signoff/modrail/spec`. Wall time runs from the writing of the run's deck (or command line) to the last write of its log, with eight runs sharing the machine's eight cores. CPU time is the analysis time that ngspice reports at the end of each deck; the command benches report none. The whole of .ci/run took 102 min 22 s, of which the spec check of signoff/modrail.toml took 5546 s and signoff/erramp.toml about 5 minutes, with other simulations on the machine for part of the run. This is more than twice the ceiling of 45 minutes and 85 % of CI's limit of 120 minutes, so ci_time stays open in signoff/pending (doc/notes/ci-time-ride-through.md).
 
-The frame, frame_1us, frame_light, quiescent and model frame decks co-simulate the sequencer RTL with a hold of 16 clock periods instead of the product's 96. This is a testbench choice: those rows do not test the power-on hold, which the startup bench covers with the product count.
+The frame, frame_1us, frame_light, quiescent and model frame decks co-simulate the sequencer RTL with a hold of 3 clock periods instead of the product's 96, the least count that does not wrap. This is a testbench choice: those rows do not test the power-on hold, which the startup bench covers with the product count. Before commit 569ed07 the Makefile's hold count never reached Verilator, so those decks ran with the wrapper's default of 16 periods.
 
 Each cell gives the wall time and then the CPU time, in seconds.
 
@@ -116,7 +118,7 @@ Each cell gives the wall time and then the CPU time, in seconds.
 | flow | the sequencer through the stock OpenROAD flow, no corner | 79 wall | | |
 | logic | logic bench and reset test in Icarus, no corner | 58 wall | | |
 
-The frame benches use the KLU solver and a relative tolerance of 1e-4 (doc/notes/frame-sequencer-simulation-time.md). The tests run on every core with pytest-xdist and took 3 min 43 s in run C.
+The frame, frame_1us, frame_light, startup and model frame decks use gear integration, the KLU solver and a relative tolerance of 1e-3, with a source whose corners every 4 ns hold the time steps short through the power-up (doc/notes/ci-time-ride-through.md). Against a tolerance of 1e-4 the frame at typ moved by at most 0.0013 % in DC error, 0.03 mV in ripple and 0.05 mV in settling. The tests run on every core with pytest-xdist and took 3 min 43 s in run C.
 
 The sequencer on the kit's stdcell transistors ran at about 10 s a simulated microsecond alone (benches/blocks/sequencer.sp), which is why the long benches co-simulate its RTL through Verilator.
 
