@@ -28,6 +28,9 @@ xcore vdd vdd vdd vdd vdd vddd vddd 0 vref out1 out2 out3 out4 fb_amp1 fb_amp2 f
 * VGN 0.65 V and VGP 0.92 V below VDD are read from a converged run at typ; a nodeset only
 * starts the search, and channels 1 to 3 there gave the same margins with it as without.
 .nodeset v(xcore.xbias.vgn)=0.65 v(xcore.xbias.vgp)={vdd-0.92}
+* The shared VDDD detector of the level shifters starts in its VDDD-present state, since
+* the search from zero stopped at its ABS node at slow_cold, 10 uA.
+.nodeset v(xcore.xshiftctl.abs)=0 v(xcore.xshiftctl.present)={vdd} v(xcore.absent)=0
 
 * dividers, with a series voltage source and a shunt current source at each break
 * Voltage injection alone reads T + Zdiv/Zamp: above a few MHz the gate capacitance behind

@@ -30,3 +30,7 @@ Block benches on the new files, by `signoff sim` (benches/blocks/blocks.toml, be
 | clock_detector | typ, slow_cold, fast_hot, five mismatch samples each | FLAG 0.35 to 0.71 us after the last edge, never on a running clock, STOP clears the logic at least 147 ns before the force lets go |
 
 OUTB now rises about 0.5 to 0.8 ns later under FORCE, because FORCEB comes from one inverter for twenty gates, against the 30 ns that the level shifters are allowed. With VDDD up the shared detector draws 0.36 to 0.62 uA from VDD, where the ten detectors drew 2.2 to 5.4 uA.
+
+## Loop bench operating point
+
+The first run of `signoff run signoff/erramp.toml` on the new files (.ci/run at commit 2b03fb6) found no operating point for the loop bench at slow_cold, 10 uA: dynamic and true gmin stepping, source stepping and the transient search all failed, and the AC run stopped at node xcore.xshiftctl.abs. The other corners and loads converged. benches/loop.sp now starts the search with the shared detector in its VDDD-present state (ABS and ABSENT at 0 V, PRESENT at VDD), as it already did for the bias core. With that nodeset the loop bench at slow_cold gave 89.58 to 89.78 deg at 10 uA and 69.73 to 75.44 deg at 1 mA (`signoff sim signoff/erramp.toml loop --corner slow_cold`), within a degree of the margins recorded in doc/notes/erramp-starved-slot.md.
