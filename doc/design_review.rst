@@ -520,13 +520,16 @@ benches.
      - .ci/run took 43 to 45 minutes, and 107 minutes on a machine that ran frames at half
        speed, against a limit of 120.
      - Serious
-     - The frame and quiescent benches run the sequencer RTL with a hold of 16 periods, a
-       testbench choice, the tests run on every core, and the clock detector takes its
-       clock complement from VDDD, which removed slow edges that cost the frame runs time
-       points.
+     - The frame and quiescent benches run the sequencer RTL with a short hold, a testbench
+       choice, the tests run on every core, and the clock detector takes its clock
+       complement from VDDD, which removed slow edges that cost the frame runs time points.
      - .ci/run prints its time. Run C (961058e, clean clone) took 102 min 22 s, with
-       each 64 us frame run at 1,300 to 1,600 s of CPU (doc/notes/ci-time-ride-through.md).
-       Open, in signoff/pending (ci_time).
+       each 64 us frame run at 1,300 to 1,600 s of CPU. The level shifters then shared one
+       VDDD detector, the whole-macro benches moved to reltol 1e-3 with short steps through
+       the power-up, the hold count reached the frame library (3 periods), and the tests
+       and both sign-offs ran side by side. Run E (f57994e, clean clone, empty HOME) took
+       29 min 54 s, each frame run 348 to 540 s of CPU (doc/notes/ci-time-ride-through.md).
+       Met.
 
 Review of the changed plan
 --------------------------

@@ -33,29 +33,29 @@ Each block is one hand-written SPICE subcircuit in spice/. The file spice/modrai
 
 ## Main results
 
-Every figure below comes from run C, the run of .ci/run on a clean clone at commit 961058e, in which signoff/erramp.toml and signoff/modrail.toml both ended SIGNOFF PASS. The error amplifier is simulated as its extracted layout, every other analog block as its schematic, and the sequencer RTL is co-simulated behind stdcell drivers. Worst is the value nearest its limit over the corners typ, slow_cold and fast_hot, the four outputs and, where stated, five fixed-seed mismatch samples at each corner.
+Every figure below comes from run E, the run of .ci/run on a clean clone at commit f57994e with an empty HOME, in which signoff/erramp.toml and signoff/modrail.toml both ended SIGNOFF PASS and the whole run took 29 min 54 s. The error amplifier is simulated as its extracted layout, every other analog block as its schematic, and the sequencer RTL is co-simulated behind stdcell drivers. Worst is the value nearest its limit over the corners typ, slow_cold and fast_hot, the four outputs and, where stated, five fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Channels regulated, every output at 1 mA | 4 | 4 | every corner |
-| DC output error, frame average, 1 mA | within ±2.5 % | -0.451 % | fast_hot |
-| DC output error with mismatch | within ±2.5 % | -0.678 % | fast_hot, sample 4 |
-| Ripple, every output at 1 mA, 2 us slots | at most 15 mV | 9.52 mV | fast_hot |
-| Settling 1.5 us after the slot opens | at most 3 mV | 2.11 mV | fast_hot |
-| Ripple with 1 us slots (stretch) | at most 8 mV | 6.62 mV | fast_hot |
+| DC output error, frame average, 1 mA | within ±2.5 % | -0.450 % | fast_hot |
+| DC output error with mismatch | within ±2.5 % | -0.638 % | fast_hot, sample 4 |
+| Ripple, every output at 1 mA, 2 us slots | at most 15 mV | 9.47 mV | fast_hot |
+| Settling 1.5 us after the slot opens | at most 3 mV | 2.10 mV | fast_hot |
+| Ripple with 1 us slots (stretch) | at most 8 mV | 6.58 mV | fast_hot |
 | Channels regulated, OUT1 at 1 mA and the others unloaded | 4 | 4 | every corner |
 | Loop phase margin, 10 uA and 1 mA | at least 50 deg | 69.7 deg | slow_cold, 1 mA |
-| Start-up of bias and taps from a 10 us ramp | at most 30 us | 10.09 us | slow_cold |
+| Start-up of bias and taps from a 10 us ramp | at most 30 us | 10.07 us | slow_cold |
 | DC output shift across VDD 3.0 to 3.6 V | at most 15 mV | 0.210 mV | fast_hot |
 | Each output at VDD 3.0 and 3.6 V | within ±2.5 % | 0.275 % | slow_cold |
-| Quiescent current, no load, clock running | at most 250 uA | 165.6 uA, without the logic's own 10.1 uA (estimate) | typ |
+| Quiescent current, no load, clock running | at most 250 uA | 162.2 uA, without the logic's own 10.1 uA (estimate) | typ |
 | Reference buffer phase margin | at least 50 deg | 72.7 deg | fast_hot |
-| Model ripple against the transistors | at most 25 % | 15.7 % | slow_cold |
+| Model ripple against the transistors | at most 25 % | 15.6 % | slow_cold |
 | Logic bench failures, reset test unknowns | 0 | 0, 0 | RTL and gate netlist |
 | Routed sequencer: setup slack, hold slack, violations | at least 0, at least 0, 0 | 73.47 ns, 0.117 ns, 0 | slow and fast, 5 % derate |
 | Drawn error amplifier: DRC, LVS, loop margin, LU.b and wide-line rule check, two planted faults | clean, match, at least 50 deg, 0, caught | clean, match, 69.7 deg, 0, caught | slow_cold, 1 mA |
 
-Three planted faults of signoff/modrail.toml were caught in run C: the reference buffer's Miller capacitor cut to a quarter, a sequencer that drives the pass device in its hold, and one divider unit drawn 10 um too long.
+Three planted faults of signoff/modrail.toml were caught in run E: the reference buffer's Miller capacitor cut to a quarter, a sequencer that drives the pass device in its hold, and one divider unit drawn 10 um too long. The tests gave 216 passed and 1 expected failure, the listed reset miss.
 
 ## Slot timing
 
@@ -77,9 +77,9 @@ The clock detector (spice/clock_detector.spice) watches CLK from the VDD domain.
 
 ## Datasheet and open items
 
-The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum over the corners, the mismatch worst case, its run and whether it came from the transistors with the drawn and extracted error amplifier, from the model, from a logic simulation or from the routed netlist. Its table of electrical characteristics is still that of run B, the run of .ci/run at commit 135b53e, before the clock detector, the forced level shifters and the new sequencer. The rows that run C measured again are in the table above, and every one of them is within 0.03 of its run B figure in its own unit, except the quiescent current (163.3 uA in run B, 165.6 uA in run C, of which 2.1 uA is the clock detector). Its stopped-clock section comes from the review runs of this circuit.
+The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum over the corners, the mismatch worst case, its run and whether it came from the transistors with the drawn and extracted error amplifier, from the model, from a logic simulation or from the routed netlist. Its table of electrical characteristics is still that of run B, the run of .ci/run at commit 135b53e, before the clock detector, the forced level shifters, the shared level-shifter controls and the new sequencer. The rows that run E measured again are in the table above, and every one of them is within 0.05 of its run B figure in its own unit, except the model's ripple error (15.7 % in run B, 15.6 % in run E) and the quiescent current (163.3 uA in run B, 162.2 uA in run E, of which 2.1 uA is the clock detector). Its stopped-clock section comes from the review runs of this circuit.
 
-signoff/pending, which CI prints, lists what is still open. Four items carry three recorded attempts: the sequencer logic's VDDD current, for which an estimate from the routed block's power analysis stands in (quiescent_logic), the outputs rising when VDD falls with the outputs charged (power_down), a power-up with RST_N as the only reset (reset_without_power_on) and the run time of CI (ci_time). The others are not yet met or not yet run: the error amplifier's recovery after a starved slot, whose fix is taken back because its erramp sign-off missed a planted fault (starved_slot), the charge into an unloaded output after a clock stop at fast_hot (clock_return_charge), a train of clock stops (clock_stop_train), and the fifth output and load-aware slots (fifth_output, load_aware_slots).
+signoff/pending, which CI prints, lists what is still open. Four items carry three recorded attempts: the sequencer logic's VDDD current, for which an estimate from the routed block's power analysis stands in (quiescent_logic), the outputs rising when VDD falls with the outputs charged (power_down), a power-up with RST_N as the only reset (reset_without_power_on) and the charge that an unloaded output near target takes after a starved slot (starved_slot). The others are not yet met or not yet run: the charge into an unloaded output after a clock stop at fast_hot (clock_return_charge), a train of clock stops (clock_stop_train), and the fifth output and load-aware slots (fifth_output, load_aware_slots).
 
 ## Setting up and running
 
@@ -97,7 +97,7 @@ CI runs .ci/run, which does both and then `signoff run` on each configuration in
 
 ## Simulation cost
 
-Each bench runs on one thread. The table gives the wall time and CPU time of every run in run C, as printed by `python3 scripts/bench_times.py build/signoff/modrail/spec`. Wall time runs from the writing of the run's deck (or command line) to the last write of its log, with eight runs sharing the machine's eight cores. CPU time is the analysis time that ngspice reports at the end of each deck; the command benches report none. The whole of .ci/run took 102 min 22 s, of which the spec check of signoff/modrail.toml took 5546 s and signoff/erramp.toml about 5 minutes, with other simulations on the machine for part of the run. This is more than twice the ceiling of 45 minutes and 85 % of CI's limit of 120 minutes, so ci_time stays open in signoff/pending (doc/notes/ci-time-ride-through.md).
+Each bench runs on one thread. The table gives the wall time and CPU time of every run in run E, as printed by `python3 scripts/bench_times.py build/signoff/modrail/spec`. Wall time runs from the writing of the run's deck (or command line) to the last write of its log, with eight runs sharing the machine's eight cores, and with the tests and signoff/erramp.toml beside them for the first 7 minutes. CPU time is the analysis time that ngspice reports at the end of each deck; the command benches report none. The whole of .ci/run took 29 min 54 s, against a ceiling of 45 minutes and CI's limit of 120. The spec check of signoff/modrail.toml took 1718 s and its planted faults 54 s; signoff/erramp.toml took about 7 minutes and the tests 6 minutes, both beside it. The runs below add up to 11,510 s of CPU, against about 41,600 s in run C (doc/notes/ci-time-ride-through.md).
 
 The frame, frame_1us, frame_light, quiescent and model frame decks co-simulate the sequencer RTL with a hold of 3 clock periods instead of the product's 96, the least count that does not wrap. This is a testbench choice: those rows do not test the power-on hold, which the startup bench covers with the product count. Before commit 569ed07 the Makefile's hold count never reached Verilator, so those decks ran with the wrapper's default of 16 periods.
 
@@ -105,20 +105,20 @@ Each cell gives the wall time and then the CPU time, in seconds.
 
 | Bench | Simulated | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| frame | 64 us | 1582, 1579 | 1562, 1559 | 1525, 1522 |
-| frame, five mismatch samples at each corner | as frame | 1553 to 1627, 1549 to 1625 | 1387 to 1398, 1385 to 1396 | 1298 to 1367, 1296 to 1365 |
-| frame_1us | 36 us | 1016, 1014 | 1027, 1026 | 963, 961 |
-| frame_light | 64 us | 1345, 1344 | 1325, 1323 | 1285, 1283 |
-| startup | 66 us, product hold | 1093, 1091 | 1038, 1036 | 1097, 1095 |
-| quiescent | 46 us | 520, 518 | | |
-| model | block fits, the model and a 46 us transistor frame | 1411 wall | 1418 wall | 1293 wall |
-| loop | two AC sweeps for each channel, 10 uA and 1 mA | 90 and 81, 88 and 79 | 92 and 113, 90 and 112 | 66 and 63, 65 and 61 |
-| line | four DC sweeps | 42, 41 | 55, 54 | 30, 28 |
-| refbuf | one AC sweep | 4, 4 | 8, 8 | 5, 5 |
-| flow | the sequencer through the stock OpenROAD flow, no corner | 79 wall | | |
-| logic | logic bench and reset test in Icarus, no corner | 58 wall | | |
+| frame | 60.5 us | 528, 524 | 541, 536 | 529, 526 |
+| frame, five mismatch samples at each corner | as frame | 531 to 544, 527 to 540 | 380 to 397, 379 to 395 | 349 to 381, 348 to 380 |
+| frame_1us | 31.5 us | 250, 249 | 263, 261 | 249, 247 |
+| frame_light | 60.5 us | 339, 338 | 346, 345 | 356, 354 |
+| startup | 66 us, product hold | 363, 362 | 377, 376 | 399, 398 |
+| quiescent | 36.5 us | 235, 234 | | |
+| model | block fits, the model and a 36.5 us transistor frame | 436 wall | 461 wall | 417 wall |
+| loop | two AC sweeps for each channel, 10 uA and 1 mA | 46 and 45, 45 and 44 | 45 and 44, 65 and 64 | 39 and 38, 35 and 34 |
+| line | four DC sweeps | 23, 22 | 29, 28 | 16, 16 |
+| refbuf | one AC sweep | 3, 3 | 5, 4 | 4, 3 |
+| flow | the sequencer through the stock OpenROAD flow, no corner | 66 wall | | |
+| logic | logic bench and reset test in Icarus, no corner | 52 wall | | |
 
-The frame, frame_1us, frame_light, startup and model frame decks use gear integration, the KLU solver and a relative tolerance of 1e-3, with a source whose corners every 4 ns hold the time steps short through the power-up (doc/notes/ci-time-ride-through.md). Against a tolerance of 1e-4 the frame at typ moved by at most 0.0013 % in DC error, 0.03 mV in ripple and 0.05 mV in settling. The tests run on every core with pytest-xdist and took 3 min 43 s in run C.
+The frame, frame_1us, frame_light, startup and model frame decks use gear integration, the KLU solver and a relative tolerance of 1e-3, with a source whose corners every 4 ns hold the time steps short through the power-up (doc/notes/ci-time-ride-through.md). Against a tolerance of 1e-4 the frame at typ moved by at most 0.0013 % in DC error, 0.03 mV in ripple and 0.05 mV in settling. The tests run on every core with pytest-xdist.
 
 The sequencer on the kit's stdcell transistors ran at about 10 s a simulated microsecond alone (benches/blocks/sequencer.sp), which is why the long benches co-simulate its RTL through Verilator.
 

@@ -83,7 +83,7 @@ The figures come from the review runs clock_stop_low_b and clock_stop_high_c at 
 
 ## Electrical characteristics
 
-These figures come from **run B**, the run of .ci/run on a clean clone at commit 135b53e, in which the sign-offs of signoff/modrail.toml and signoff/erramp.toml both ended SIGNOFF PASS. The circuit has since gained the clock detector, the forced level shifters and a new sequencer. Run C, the run of .ci/run at commit 961058e with both sign-offs SIGNOFF PASS, measured every sign-off row again, and the README lists its figures; each is within 0.03 of the run B figure below in its own unit, except the quiescent current, 165.6 uA in run C. The error amplifier is simulated as its extracted layout and every other block as its schematic, with the sequencer's RTL co-simulated behind stdcell drivers on transistors. Rows marked model come from the real-number model, fitted in the same run to block simulations at the same corner.
+These figures come from **run B**, the run of .ci/run on a clean clone at commit 135b53e, in which the sign-offs of signoff/modrail.toml and signoff/erramp.toml both ended SIGNOFF PASS. The circuit has since gained the clock detector, the forced level shifters with their shared VDDD detector and a new sequencer. Run E, the run of .ci/run on a clean clone at commit f57994e with both sign-offs SIGNOFF PASS, measured every sign-off row again, and the README lists its figures; each is within 0.05 of the run B figure below in its own unit, except the model's ripple error (15.6 % in run E) and the quiescent current (162.2 uA in run E). The error amplifier is simulated as its extracted layout and every other block as its schematic, with the sequencer's RTL co-simulated behind stdcell drivers on transistors. Rows marked model come from the real-number model, fitted in the same run to block simulations at the same corner.
 
 Min and Max are over the corners typ, slow_cold and fast_hot and over the four outputs; Typ is the range over the four outputs at typ. The mismatch column is the worst of five fixed-seed mismatch samples at each of the three corners, with the corner and sample; the other rows were not simulated with mismatch.
 
@@ -176,10 +176,9 @@ These items are open in the project's pending list (signoff/pending), which ever
 
 - Power-down with charged outputs: VDD falling from 3.3 V to 0 in 10 us raises OUT1 8.0 % and OUT2 1.5 % above target (limit 2.5 %) in the review run at a648689, because the output switches' wells and off-levels follow VDD (see Start-up, reset and power sequencing).
 - Quiescent current of the sequencer's logic: the quiescent figure leaves out the VDDD current of the sequencer's own stdcell logic, because every transistor run of it stops with a time step too small at a clock edge. The routed block's power analysis with the activity of a gate-level run estimates it at 10.05 uA over whole frames at typ, plus 0.09 uA into the level shifter inputs (make logic-power, doc/logic-power.txt).
-- Recovery after a starved slot: after a slot that ends far below target (an output 1 V low, an overload or a short), the next channel opens with the error amplifier's folded branch cut off and takes up to 389 pC into an output that is above target (review run starved_out4 at typ). A fix in the folded branch is recorded in doc/notes/erramp-starved-slot.md but is not in the circuit, because with it the error amplifier's sign-off missed a planted fault.
+- Recovery after a starved slot: after a slot that ends far below target (an output 1 V low, an overload or a short), the next channel opens with the error amplifier's folded branch cut off and takes up to 389 pC into an output that is above target (review run starved_out4 at typ). Three fixes in the folded branch are recorded in doc/notes/erramp-starved-slot.md, none of them in the circuit: the last restored the branch and passed the error amplifier's sign-off, but the unloaded output still took 32 to 53 pC in slots that open above target, the charge that the preset current gives an unloaded output near target.
 - After a clock stop at fast_hot, the unloaded OUT1 takes up to 139 pC in slots that open above target (see READY and a stopped clock). A train of short clock stops has not been run.
 - Power-up with RST_N as the only reset: with BIAS_OK already high while VDDD comes up, the end of the hold is undetermined in the gate netlist. BIAS_OK is low during every VDDD ramp of the power-on order above. A reset on RST_N alone has to keep a finished hold finished (warm reset) and an unfinished one unfinished, so it cannot also settle an unknown one; three changes to the logic were tried and taken back (doc/notes/reset-without-power-on.md).
-- Run time of the sign-off: .ci/run takes longer than its aim (see the README), most of it in the 18 frame runs at three corners and five mismatch samples. This is a limit on the project's checking, not on the macro.
 - The fifth output and load-aware slots, which the specification names as later work, are not built.
 
 Two further differences are known but not on that list: the model brings OUT1 from zero to within 1 % in 441 us at typ with every output starting from zero, where the transistor run ch1_from_zero, with only OUT1 starting from zero, took 346 us (cause not looked into), and the macro's own floorplan and pin positions are not drawn, only its error amplifier.

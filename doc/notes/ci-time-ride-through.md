@@ -14,9 +14,26 @@ A finding on the way: the frame benches never ran with a shorter hold. The Makef
 
 - One shift_control block now holds the VDDD detector and the FORCE inverter that each level shifter carried (doc/notes/levelshift-shared-controls.md). The frame deck at typ over 12 us went from 191 s to 146 s of CPU with the same number of time points.
 - The frame, frame_1us, frame_light, model frame and startup decks run at reltol 1e-3 in place of 1e-4, with gear integration and rshunt 1e12. A PWL source with a corner every 4 ns holds the time steps short through the power-up, from 0.3 to 1.6 us in the frame decks and from 0.3 to 12 us in the startup deck, whose supplies ramp in 10 us (scripts/power_up_steps.py, written into build/steps by `make steps`).
-- The Makefile writes the hold count into a copy of the frame wrapper, and the frame benches run with a hold of 3 periods, the least that does not wrap. The frame and frame_light decks run for 61 us, frame_1us for 32 us, the model frame for 37 us and the quiescent bench for 36.5 us, each seven (four for the model, three for the quiescent window) whole frames after READY.
-- The quiescent bench uses KLU.
-- .ci/run runs the tests and both sign-offs side by side, and prints each log when it ends.
+- The Makefile writes the hold count into a copy of the frame wrapper, and the frame benches run with a hold of 3 periods, the least that does not wrap. The frame and frame_light decks run for 60.5 us, frame_1us for 31.5 us, the model frame and the quiescent bench for 36.5 us each, enough for seven whole frames after READY (four for the model, and the three-frame window of the quiescent bench).
+- The quiescent bench keeps its own deck at the simulator's default tolerance and its sparse solver: with KLU its start stopped at 1.71 us with a time step too small.
+- .ci/run runs the tests and both sign-offs side by side, and prints each log when it ends. signoff/modrail.toml lists its benches longest first.
+
+## Result
+
+Run D, .ci/run on a clean clone at commit 2b03fb6, ended red: signoff/erramp.toml found no operating point for its loop bench at slow_cold, 10 uA, after the shared level-shifter controls came in, and so could not catch its planted load fault (doc/notes/levelshift-shared-controls.md). It was stopped after 25 minutes, when 16 of its 18 frame runs had ended after 421 to 604 s of wall time each.
+
+Run E, .ci/run on a clean clone at commit f57994e with an empty HOME, was green in 29 min 54 s: SIGNOFF PASS for signoff/erramp.toml (both planted faults caught) and for signoff/modrail.toml (19 of 19 rows, 3 of 3 faults), and 216 tests passed with the one listed miss. Install and build took under a minute, the tests 6 minutes and signoff/erramp.toml about 7 minutes beside the macro's sign-off, whose spec check took 1718 s and faults 54 s. Its runs add up to 11,510 s of CPU, against about 41,600 s in run C. The README gives the time of every bench.
+
+| Figure of run E against run C | Run C | Run E |
+|---|---|---|
+| frame, each run, CPU | 1,296 to 1,625 s | 348 to 540 s |
+| frame_light, each run, CPU | 1,283 to 1,344 s | 338 to 354 s |
+| startup, each run, CPU | 1,036 to 1,095 s | 362 to 398 s |
+| model, each run, wall | 1,293 to 1,418 s | 417 to 461 s |
+| DC error, worst with mismatch | -0.678 % | -0.638 % |
+| ripple, worst | 9.52 mV | 9.47 mV |
+| settling, worst | 2.11 mV | 2.10 mV |
+| quiescent current at typ | 165.6 uA | 162.2 uA |
 
 ## Solver settings tried
 
