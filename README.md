@@ -134,7 +134,7 @@ Longer runs stay outside CI as make targets, with their results recorded: `make 
 | benches/cosim/ | the RTL wrapper and stdcell drivers that the whole-macro benches co-simulate with Verilator |
 | benches/model/ | the model bench's block decks, its transistor frame deck, the model's testbench and the configuration of its long records |
 | benches/logic/ | the self-checking logic bench around the real-number model, run by `make rtl_check` on the RTL and on the synthesised netlist and by `make logic` with the reset test |
-| scripts/ | synthesis, netlist writer, waveform measurements, the model bench and its fits, the logic bench and flow runners, the erramp layout, its picture, the own rule check, the datasheet plots, the bench time collector and the logic power estimate |
+| scripts/ | synthesis, netlist writer, waveform measurements, the model bench and its fits, the logic bench and flow runners, the erramp layout, its picture, the own rule check, the datasheet plots, the bench time collector, the logic power estimate and the power-up step source of the whole-macro benches |
 | flow/ | design configuration, constraints, timing and power scripts of the sequencer's stock OpenROAD flow |
 | tests/ | pytest cases of the measurements and the rule check, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | sign-off configurations (the macro and the drawn erramp), the locked limits and the pending list |
