@@ -29,6 +29,8 @@ Block benches on the new files, by `signoff sim` (benches/blocks/blocks.toml, be
 | levelshift_tran | typ, slow_cold, fast_hot | delays 1.2 to 4.7 ns, unchanged to the digits printed |
 | clock_detector | typ, slow_cold, fast_hot, five mismatch samples each | FLAG 0.35 to 0.71 us after the last edge, never on a running clock, STOP clears the logic at least 147 ns before the force lets go |
 
+pass_stage_tran at typ, run through a configuration that adds it to benches/blocks/blocks.toml, printed the same figures as on the files before the change, to within 0.4 ps in its switching times.
+
 OUTB now rises about 0.5 to 0.8 ns later under FORCE, because FORCEB comes from one inverter for twenty gates, against the 30 ns that the level shifters are allowed. With VDDD up the shared detector draws 0.36 to 0.62 uA from VDD, where the ten detectors drew 2.2 to 5.4 uA.
 
 ## Loop bench operating point
