@@ -77,7 +77,7 @@ The clock detector (spice/clock_detector.spice) watches CLK from the VDD domain.
 
 ## Datasheet and open items
 
-The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum over the corners, the mismatch worst case, its run and whether it came from the transistors with the drawn and extracted error amplifier, from the model, from a logic simulation or from the routed netlist. Its table of electrical characteristics is still that of run B, the run of .ci/run at commit 135b53e, before the clock detector, the forced level shifters, the shared level-shifter controls and the new sequencer. The rows that run E measured again are in the table above, and every one of them is within 0.05 of its run B figure in its own unit, except the model's ripple error (15.7 % in run B, 15.6 % in run E) and the quiescent current (163.3 uA in run B, 162.2 uA in run E, of which 2.1 uA is the clock detector). Its stopped-clock section comes from the review runs of this circuit.
+The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum over the corners, the mismatch worst case, its run and whether it came from the transistors with the drawn and extracted error amplifier, from the model, from a logic simulation or from the routed netlist. Its table of electrical characteristics and its plots come from run E. Its stopped-clock section comes from the review runs of this circuit.
 
 signoff/pending, which CI prints, lists what is still open. Four items carry three recorded attempts: the sequencer logic's VDDD current, for which an estimate from the routed block's power analysis stands in (quiescent_logic), the outputs rising when VDD falls with the outputs charged (power_down), a power-up with RST_N as the only reset (reset_without_power_on) and the charge that an unloaded output near target takes after a starved slot (starved_slot). The others are not yet met or not yet run: the charge into an unloaded output after a clock stop at fast_hot (clock_return_charge), a train of clock stops (clock_stop_train), and the fifth output and load-aware slots (fifth_output, load_aware_slots).
 

@@ -83,60 +83,61 @@ The figures come from the review runs clock_stop_low_b and clock_stop_high_c at 
 
 ## Electrical characteristics
 
-These figures come from **run B**, the run of .ci/run on a clean clone at commit 135b53e, in which the sign-offs of signoff/modrail.toml and signoff/erramp.toml both ended SIGNOFF PASS. The circuit has since gained the clock detector, the forced level shifters with their shared VDDD detector and a new sequencer. Run E, the run of .ci/run on a clean clone at commit f57994e with both sign-offs SIGNOFF PASS, measured every sign-off row again, and the README lists its figures; each is within 0.05 of the run B figure below in its own unit, except the model's ripple error (15.6 % in run E) and the quiescent current (162.2 uA in run E). The error amplifier is simulated as its extracted layout and every other block as its schematic, with the sequencer's RTL co-simulated behind stdcell drivers on transistors. Rows marked model come from the real-number model, fitted in the same run to block simulations at the same corner.
+These figures come from **run E**, the run of .ci/run on a clean clone at commit f57994e with an empty HOME, in which the sign-offs of signoff/modrail.toml and signoff/erramp.toml both ended SIGNOFF PASS. The error amplifier is simulated as its extracted layout and every other block as its schematic, with the sequencer's RTL co-simulated behind stdcell drivers on transistors. Rows marked model come from the real-number model, fitted in the same run to block simulations at the same corner. Run B, the run at commit 135b53e before the clock detector, the forced level shifters and the new sequencer, gave every row within 0.05 of these figures in its own unit, except the model's ripple error (15.7 %) and the quiescent current (163.3 uA).
 
 Min and Max are over the corners typ, slow_cold and fast_hot and over the four outputs; Typ is the range over the four outputs at typ. The mismatch column is the worst of five fixed-seed mismatch samples at each of the three corners, with the corner and sample; the other rows were not simulated with mismatch.
 
 | Parameter | Conditions | Limit | Min | Typ | Max | Mismatch worst | Unit | Run, source |
 |---|---|---|---|---|---|---|---|---|
-| DC output error, frame average | every output at 1 mA, 2 us slots | -2.5 to 2.5 | -0.448 | -0.400 to -0.156 | -0.134 | -0.683 (fast_hot, sample 4) | % | B, transistors |
-| Ripple, peak to peak | every output at 1 mA, 2 us slots | at most 15 | 7.98 | 8.23 to 9.04 | 9.52 | 9.54 (fast_hot, sample 2) | mV | B, transistors |
-| Settling: worst deviation from 1.5 us after the slot opens to its end | every output at 1 mA, 2 us slots | at most 3 | 0.87 | 1.34 to 1.84 | 2.11 | 2.13 (fast_hot, sample 2) | mV | B, transistors |
-| Charge entering an output already above target in its slot | every output at 1 mA | none | 0 | 0 | 0 | 0 | pC | B, transistors |
-| Channels regulated and refreshed in order | every output at 1 mA | 4 | 4 | 4 | 4 | 4 | | B, transistors |
-| DC output error, frame average | every output at 1 mA, 1 us slots | | -0.359 | -0.298 to -0.121 | -0.096 | | % | B, transistors |
-| Ripple, peak to peak | every output at 1 mA, 1 us slots | at most 8 (stretch) | 4.73 | 4.90 to 6.04 | 6.62 | | mV | B, transistors |
-| DC output error, frame average | OUT1 at 1 mA, OUT2 to OUT4 unloaded, typ only | | | -0.400 (OUT1), -0.011 to -0.009 (OUT2 to OUT4) | | | % | B, transistors |
-| Ripple, peak to peak | OUT1 at 1 mA, OUT2 to OUT4 unloaded, typ only | | | 8.45 (OUT1), 1.63 to 2.67 (OUT2 to OUT4) | | | mV | B, transistors |
-| Loop phase margin | one channel held in conduct, 1 mA | at least 50 | 69.7 | 82.5 to 86.1 | 90.9 | | deg | B, transistors |
-| Loop phase margin | one channel held in conduct, 10 uA | at least 50 | 89.6 | 89.9 to 90.0 | 90.0 | | deg | B, transistors |
-| Loop crossover frequency | 1 mA | | 261 | 352 to 410 | 583 | | kHz | B, transistors |
-| Loop crossover frequency | 10 uA | | 5.0 | 8.2 to 12.2 | 18.5 | | kHz | B, transistors |
-| Error amplifier DC gain | in the loop bench, 10 uA and 1 mA | | 49.1 | 50.4 to 51.6 | 53.3 | | dB | B, transistors |
-| Start-up: bias and every tap within 1 % of final | from the start of a 10 us supply ramp | at most 30 | 10.01 | 10.05 | 10.08 | | us | B, transistors |
-| READY rising | from the start of a 10 us supply ramp | | 31.6 | 32.6 | 33.9 | | us | B, transistors |
-| READY after the last tap is within 1 % | | above 0 | 21.6 | 22.6 | 23.8 | | us | B, transistors |
-| Line: DC output shift across VDD 3.0 to 3.6 V | every output at 1 mA | at most 15 | 0.155 | 0.170 to 0.184 | 0.210 | | mV | B, transistors |
-| Each output at VDD 3.0 V and 3.6 V against its target | every output at 1 mA | -2.5 to 2.5 | -0.026 | 0.000 to 0.238 | 0.275 | | % | B, transistors |
-| Quiescent current, VDD and VDDD, no load, clock running | typ only, without the VDDD current of the sequencer's own logic | at most 250 | | 163.3 | | | uA | B, transistors |
-| Reference buffer phase margin | with its tap string | at least 50 | 72.7 | 81.8 to 85.9 | 90.0 | | deg | B, transistors |
-| Reference buffer gain margin | with its tap string | | 14.0 | 16.4 to 16.7 | 17.4 | | dB | B, transistors |
-| Model ripple against a transistor frame made in the same bench | every output at 1 mA | at most 25 | 0.78 | 0.78 to 10.4 | 15.7 | | % | B, model and transistors |
-| Ripple, peak to peak | every output at 1 mA | | 7.32 | 7.56 to 8.97 | 9.35 | | mV | B, model |
-| Charge-up from zero to within 1 % of target | every output at 1 mA, from READY | | 289 | 441 to 1191 | 1846 | | us | B, model |
-| Failures of the self-checking sequencer bench | Icarus, RTL and synthesised netlist | 0 | | 0 | | | | B, logic simulation |
-| Unknown outputs after reset | Icarus, reset test | 0 | | 0 | | | | B, logic simulation |
-| Worst setup slack of the routed sequencer, 5 % derate | slow and fast stdcell corners | at least 0 | 73.49 (slow) | | 74.22 (fast) | | ns | B, routed netlist |
-| Worst hold slack of the routed sequencer, 5 % derate | slow and fast stdcell corners | at least 0 | 0.127 (fast) | | 0.371 (slow) | | ns | B, routed netlist |
-| Routing and antenna violations of the sequencer | | 0 | | 0 | | | | B, routed netlist |
+| DC output error, frame average | every output at 1 mA, 2 us slots | -2.5 to 2.5 | -0.450 | -0.400 to -0.156 | -0.134 | -0.638 (fast_hot, sample 4) | % | E, transistors |
+| Ripple, peak to peak | every output at 1 mA, 2 us slots | at most 15 | 7.93 | 8.24 to 9.01 | 9.47 | 9.51 (fast_hot, sample 4) | mV | E, transistors |
+| Settling: worst deviation from 1.5 us after the slot opens to its end | every output at 1 mA, 2 us slots | at most 3 | 0.85 | 1.36 to 1.82 | 2.10 | 2.11 (fast_hot, sample 4) | mV | E, transistors |
+| Charge entering an output already above target in its slot | every output at 1 mA | none | 0 | 0 | 0 | 0 | pC | E, transistors |
+| Channels regulated and refreshed in order | every output at 1 mA | 4 | 4 | 4 | 4 | 4 | | E, transistors |
+| DC output error, frame average | every output at 1 mA, 1 us slots | | -0.368 | -0.300 to -0.122 | -0.096 | | % | E, transistors |
+| Ripple, peak to peak | every output at 1 mA, 1 us slots | at most 8 (stretch) | 4.74 | 4.90 to 6.01 | 6.58 | | mV | E, transistors |
+| DC output error, frame average | OUT1 at 1 mA, OUT2 to OUT4 unloaded | | -0.450 | -0.400 (OUT1), -0.006 to -0.002 (OUT2 to OUT4) | 0.005 | | % | E, transistors |
+| Ripple, peak to peak | OUT1 at 1 mA, OUT2 to OUT4 unloaded | | 1.24 | 8.42 (OUT1), 1.53 to 2.63 (OUT2 to OUT4) | 8.66 | | mV | E, transistors |
+| Charge entering an output already above target in its slot | OUT1 at 1 mA, OUT2 to OUT4 unloaded | none | 0 | 0 | 32.7 (fast_hot) | | pC | E, transistors |
+| Loop phase margin | one channel held in conduct, 1 mA | at least 50 | 69.7 | 82.5 to 86.1 | 90.9 | | deg | E, transistors |
+| Loop phase margin | one channel held in conduct, 10 uA | at least 50 | 89.6 | 89.9 to 90.0 | 90.0 | | deg | E, transistors |
+| Loop crossover frequency | 1 mA | | 261 | 352 to 410 | 583 | | kHz | E, transistors |
+| Loop crossover frequency | 10 uA | | 5.0 | 8.2 to 12.2 | 18.5 | | kHz | E, transistors |
+| Error amplifier DC gain | in the loop bench, 10 uA and 1 mA | | 49.1 | 50.4 to 51.6 | 53.3 | | dB | E, transistors |
+| Start-up: bias and every tap within 1 % of final | from the start of a 10 us supply ramp | at most 30 | 10.01 | 10.04 | 10.07 | | us | E, transistors |
+| READY rising | from the start of a 10 us supply ramp | | 31.6 | 32.6 | 33.9 | | us | E, transistors |
+| READY after the last tap is within 1 % | | above 0 | 21.6 | 22.6 | 23.8 | | us | E, transistors |
+| Line: DC output shift across VDD 3.0 to 3.6 V | every output at 1 mA | at most 15 | 0.155 | 0.170 to 0.184 | 0.210 | | mV | E, transistors |
+| Each output at VDD 3.0 V and 3.6 V against its target | every output at 1 mA | -2.5 to 2.5 | -0.026 | 0.000 to 0.238 | 0.275 | | % | E, transistors |
+| Quiescent current, VDD and VDDD, no load, clock running | typ only, without the VDDD current of the sequencer's own logic | at most 250 | | 162.2 | | | uA | E, transistors |
+| Reference buffer phase margin | with its tap string | at least 50 | 72.7 | 81.8 to 85.9 | 90.0 | | deg | E, transistors |
+| Reference buffer gain margin | with its tap string | | 14.0 | 16.4 to 16.7 | 17.4 | | dB | E, transistors |
+| Model ripple against a transistor frame made in the same bench | every output at 1 mA | at most 25 | 0.47 | 0.47 to 10.5 | 15.6 | | % | E, model and transistors |
+| Ripple, peak to peak | every output at 1 mA | | 7.32 | 7.55 to 8.97 | 9.34 | | mV | E, model |
+| Charge-up from zero to within 1 % of target | every output at 1 mA, from READY | | 289 | 441 to 1191 | 1846 | | us | E, model |
+| Failures of the self-checking sequencer bench | Icarus, RTL and synthesised netlist | 0 | | 0 | | | | E, logic simulation |
+| Unknown outputs after reset | Icarus, reset test | 0 | | 0 | | | | E, logic simulation |
+| Worst setup slack of the routed sequencer, 5 % derate | slow and fast stdcell corners | at least 0 | 73.47 (slow) | | 74.21 (fast) | | ns | E, routed netlist |
+| Worst hold slack of the routed sequencer, 5 % derate | slow and fast stdcell corners | at least 0 | 0.117 (fast) | | 0.350 (slow) | | ns | E, routed netlist |
+| Routing and antenna violations of the sequencer | | 0 | | 0 | | | | E, routed netlist |
 
 The output noise is in its own section below. The error amplifier's own sign-off (DRC, LVS, the loop margin of the drawn core, the project's rule check and two planted faults) is in doc/layout.md; its drawn core measures 69.0 by 232.3 um (16,032 um2).
 
 ## Plots
 
-The plots are drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from the waveforms and tables of a sign-off run folder. Those below were drawn from run B's frame, loop and startup folders, with the error amplifier as its extracted layout and the other blocks as their schematics.
+The plots are drawn by scripts/datasheet_plots.py (`make datasheet-plots`) from the waveforms and tables of a sign-off run folder. Those below were drawn from run E's frame, loop and startup folders, with the error amplifier as its extracted layout and the other blocks as their schematics.
 
 ![Outputs over the last two frames](datasheet/outputs.png)
 
-Each output's deviation from its target over the last two whole frames of the frame bench, every output at 1 mA and 2 us slots, at typ, slow_cold and fast_hot (run B). Each output rises in its own slot and sags at 1 mV/us between its slots.
+Each output's deviation from its target over the last two whole frames of the frame bench, every output at 1 mA and 2 us slots, at typ, slow_cold and fast_hot (run E). Each output rises in its own slot and sags at 1 mV/us between its slots.
 
 ![Loop gain and phase](datasheet/loop.png)
 
-Loop gain and phase of each channel held in conduct at typ, at 1 mA and at 10 uA (run B).
+Loop gain and phase of each channel held in conduct at typ, at 1 mA and at 10 uA (run E).
 
 ![Start-up](datasheet/startup.png)
 
-VDD, the reference taps and READY after a 10 us supply ramp at the three corners (run B). The spikes on the taps after READY fall at the slot edges, where the amplifier's tap switches change channel; their size was not measured here.
+VDD, the reference taps and READY after a 10 us supply ramp at the three corners (run E). The spikes on the taps after READY fall at the slot edges, where the amplifier's tap switches change channel; their size was not measured here.
 
 ![Error amplifier layout](erramp_layout.png)
 
