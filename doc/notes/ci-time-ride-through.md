@@ -15,6 +15,7 @@ A finding on the way: the frame benches never ran with a shorter hold. The Makef
 - One shift_control block now holds the VDDD detector and the FORCE inverter that each level shifter carried (doc/notes/levelshift-shared-controls.md). The frame deck at typ over 12 us went from 191 s to 146 s of CPU with the same number of time points.
 - The frame, frame_1us, frame_light, model frame and startup decks run at reltol 1e-3 in place of 1e-4, with gear integration and rshunt 1e12. A PWL source with a corner every 4 ns holds the time steps short through the power-up, from 0.3 to 1.6 us in the frame decks and from 0.3 to 12 us in the startup deck, whose supplies ramp in 10 us (scripts/power_up_steps.py, written into build/steps by `make steps`).
 - The Makefile writes the hold count into a copy of the frame wrapper, and the frame benches run with a hold of 3 periods, the least that does not wrap. The frame and frame_light decks run for 60.5 us, frame_1us for 31.5 us, the model frame and the quiescent bench for 36.5 us each, enough for seven whole frames after READY (four for the model, and the three-frame window of the quiescent bench).
+- The clock-stop review decks, which use the frame library, stop the clock 3.5 us earlier, so that it still stops in phase B of slot 1 and in phase C of slot 2 of the third frame. Both decks cut to 21.5 us at typ (after run E) showed ON1 never rising in that slot 1 and ON2 opening 0.56 us after the stop in slot 2, with the flag 520.5 ns after the stop in phase B, as in the record at b4c5145 (521 ns). The whole review runs were not repeated.
 - The quiescent bench keeps its own deck at the simulator's default tolerance and its sparse solver: with KLU its start stopped at 1.71 us with a time step too small.
 - .ci/run runs the tests and both sign-offs side by side, and prints each log when it ends. signoff/modrail.toml lists its benches longest first.
 
