@@ -1,5 +1,4 @@
 * Level shifter VDDD to VDD
-* ABSENT (VDDD below threshold) and FORCEB come from the shared shift_control block.
 .subckt levelshift VDDD VDD VSS IN OUT OUTB FORCE FORCEB ABSENT
 
 * input inverter on VDDD
@@ -15,14 +14,13 @@ xmup Q QB VDD VDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68
 xmupb QB Q VDD VDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * force OUT low while VDDD is absent
+* ABSENT and FORCEB come from the shift_control block that all ten shifters share.
 xmforce QB ABSENT VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* force in the output stage
+* output buffers
 * FORCE high pulls O1 low and B1 high, so OUT falls and OUTB rises whatever
 * the latch holds. The latch is left alone, so a forced shifter draws nothing
 * from VDDD while IN holds Q low through the 8u pull-down.
-
-* output buffers
 * tapered by 5 to drive 2 pF of switch gates within 10 ns at ss -40 C
 * first stages: NOR with FORCE on the OUT side, NAND with FORCEB on the OUTB side,
 * the series devices twice as wide to keep the drive of the inverters they replace

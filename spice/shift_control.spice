@@ -1,7 +1,4 @@
 * Shared controls of the level shifters
-* One VDDD detector and one FORCE complement serve all ten level shifters, which
-* each had their own: 15 devices here in place of 150 in the shifters, and one
-* detector's static current from VDD in place of ten.
 .subckt shift_control VDDD VDD VSS FORCE FORCEB ABSENT
 
 * VDDD detector
