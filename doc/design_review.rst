@@ -528,8 +528,8 @@ benches.
        VDDD detector, the whole-macro benches moved to reltol 1e-3 with short steps through
        the power-up, the hold count reached the frame library (3 periods), and the tests
        and both sign-offs ran side by side. Run E (f57994e, clean clone, empty HOME) took
-       29 min 54 s, each frame run 348 to 540 s of CPU (doc/notes/ci-time-ride-through.md).
-       Met.
+       29 min 54 s, each frame run 348 to 540 s of CPU, and run F (7f07d49) 32 min 14 s
+       (doc/notes/ci-time-ride-through.md). Met.
 
 Review of the changed plan
 --------------------------

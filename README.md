@@ -55,7 +55,9 @@ Every figure below comes from run E, the run of .ci/run on a clean clone at comm
 | Routed sequencer: setup slack, hold slack, violations | at least 0, at least 0, 0 | 73.47 ns, 0.117 ns, 0 | slow and fast, 5 % derate |
 | Drawn error amplifier: DRC, LVS, loop margin, LU.b and wide-line rule check, two planted faults | clean, match, at least 50 deg, 0, caught | clean, match, 69.7 deg, 0, caught | slow_cold, 1 mA |
 
-Three planted faults of signoff/modrail.toml were caught in run E: the reference buffer's Miller capacitor cut to a quarter, a sequencer that drives the pass device in its hold, and one divider unit drawn 10 um too long. The tests gave 216 passed and 1 expected failure, the listed reset miss.
+Run F, the run of .ci/run on a clean clone at commit 7f07d49 with an empty HOME (comment changes since run E), ended SIGNOFF PASS for both configurations with every figure of this table the same to the digits printed, in 32 min 14 s.
+
+Three planted faults of signoff/modrail.toml were caught in run E and again in run F: the reference buffer's Miller capacitor cut to a quarter, a sequencer that drives the pass device in its hold, and one divider unit drawn 10 um too long. The tests gave 216 passed and 1 expected failure, the listed reset miss.
 
 ## Slot timing
 
@@ -97,7 +99,7 @@ CI runs .ci/run, which does both and then `signoff run` on each configuration in
 
 ## Simulation cost
 
-Each bench runs on one thread. The table gives the wall time and CPU time of every run in run E, as printed by `python3 scripts/bench_times.py build/signoff/modrail/spec`. Wall time runs from the writing of the run's deck (or command line) to the last write of its log, with eight runs sharing the machine's eight cores, and with the tests and signoff/erramp.toml beside them for the first 7 minutes. CPU time is the analysis time that ngspice reports at the end of each deck; the command benches report none. The whole of .ci/run took 29 min 54 s, against a ceiling of 45 minutes and CI's limit of 120. The spec check of signoff/modrail.toml took 1718 s and its planted faults 54 s; signoff/erramp.toml took about 7 minutes and the tests 6 minutes, both beside it. The runs below add up to 11,510 s of CPU, against about 41,600 s in run C (doc/notes/ci-time-ride-through.md).
+Each bench runs on one thread. The table gives the wall time and CPU time of every run in run F, the last run of .ci/run, as printed by `python3 scripts/bench_times.py build/signoff/modrail/spec`. Wall time runs from the writing of the run's deck (or command line) to the last write of its log, with eight runs sharing the machine's eight cores, and with the tests and signoff/erramp.toml beside them for the first 7 minutes. CPU time is the analysis time that ngspice reports at the end of each deck; the command benches report none. The whole of .ci/run took 32 min 14 s in run F and 29 min 54 s in run E, against a ceiling of 45 minutes and CI's limit of 120. In run F the spec check of signoff/modrail.toml took 1862 s and its planted faults 49 s; signoff/erramp.toml took about 6 minutes and the tests 5 min 50 s, both beside it. The runs below add up to 12,181 s of CPU (11,510 s in run E), against about 41,600 s in run C (doc/notes/ci-time-ride-through.md).
 
 The frame, frame_1us, frame_light, quiescent and model frame decks co-simulate the sequencer RTL with a hold of 3 clock periods instead of the product's 96, the least count that does not wrap. This is a testbench choice: those rows do not test the power-on hold, which the startup bench covers with the product count. Before commit 569ed07 the Makefile's hold count never reached Verilator, so those decks ran with the wrapper's default of 16 periods.
 
@@ -105,18 +107,18 @@ Each cell gives the wall time and then the CPU time, in seconds.
 
 | Bench | Simulated | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| frame | 60.5 us | 528, 524 | 541, 536 | 529, 526 |
-| frame, five mismatch samples at each corner | as frame | 531 to 544, 527 to 540 | 380 to 397, 379 to 395 | 349 to 381, 348 to 380 |
-| frame_1us | 31.5 us | 250, 249 | 263, 261 | 249, 247 |
-| frame_light | 60.5 us | 339, 338 | 346, 345 | 356, 354 |
-| startup | 66 us, product hold | 363, 362 | 377, 376 | 399, 398 |
-| quiescent | 36.5 us | 235, 234 | | |
-| model | block fits, the model and a 36.5 us transistor frame | 436 wall | 461 wall | 417 wall |
-| loop | two AC sweeps for each channel, 10 uA and 1 mA | 46 and 45, 45 and 44 | 45 and 44, 65 and 64 | 39 and 38, 35 and 34 |
-| line | four DC sweeps | 23, 22 | 29, 28 | 16, 16 |
-| refbuf | one AC sweep | 3, 3 | 5, 4 | 4, 3 |
-| flow | the sequencer through the stock OpenROAD flow, no corner | 66 wall | | |
-| logic | logic bench and reset test in Icarus, no corner | 52 wall | | |
+| frame | 60.5 us | 525, 521 | 550, 546 | 528, 525 |
+| frame, five mismatch samples at each corner | as frame | 523 to 547, 520 to 543 | 375 to 392, 374 to 391 | 363 to 430, 361 to 429 |
+| frame_1us | 31.5 us | 310, 308 | 329, 328 | 279, 278 |
+| frame_light | 60.5 us | 373, 372 | 406, 405 | 388, 387 |
+| startup | 66 us, product hold | 430, 429 | 460, 459 | 461, 460 |
+| quiescent | 36.5 us | 305, 303 | | |
+| model | block fits, the model and a 36.5 us transistor frame | 503 wall | 536 wall | 501 wall |
+| loop | two AC sweeps for each channel, 10 uA and 1 mA | 41 and 40, 39 and 39 | 41 and 40, 75 and 74 | 38 and 37, 35 and 34 |
+| line | four DC sweeps | 21, 20 | 33, 32 | 21, 20 |
+| refbuf | one AC sweep | 4, 4 | 5, 5 | 4, 3 |
+| flow | the sequencer through the stock OpenROAD flow, no corner | 64 wall | | |
+| logic | logic bench and reset test in Icarus, no corner | 54 wall | | |
 
 The frame, frame_1us, frame_light, startup and model frame decks use gear integration, the KLU solver and a relative tolerance of 1e-3, with a source whose corners every 4 ns hold the time steps short through the power-up (doc/notes/ci-time-ride-through.md). Against a tolerance of 1e-4 the frame at typ moved by at most 0.0013 % in DC error, 0.03 mV in ripple and 0.05 mV in settling. The tests run on every core with pytest-xdist.
 

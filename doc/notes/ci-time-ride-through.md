@@ -23,7 +23,7 @@ A finding on the way: the frame benches never ran with a shorter hold. The Makef
 
 Run D, .ci/run on a clean clone at commit 2b03fb6, ended red: signoff/erramp.toml found no operating point for its loop bench at slow_cold, 10 uA, after the shared level-shifter controls came in, and so could not catch its planted load fault (doc/notes/levelshift-shared-controls.md). It was stopped after 25 minutes, when 16 of its 18 frame runs had ended after 421 to 604 s of wall time each.
 
-Run E, .ci/run on a clean clone at commit f57994e with an empty HOME, was green in 29 min 54 s: SIGNOFF PASS for signoff/erramp.toml (both planted faults caught) and for signoff/modrail.toml (19 of 19 rows, 3 of 3 faults), and 216 tests passed with the one listed miss. Install and build took under a minute, the tests 6 minutes and signoff/erramp.toml about 7 minutes beside the macro's sign-off, whose spec check took 1718 s and faults 54 s. Its runs add up to 11,510 s of CPU, against about 41,600 s in run C. The README gives the time of every bench.
+Run E, .ci/run on a clean clone at commit f57994e with an empty HOME, was green in 29 min 54 s: SIGNOFF PASS for signoff/erramp.toml (both planted faults caught) and for signoff/modrail.toml (19 of 19 rows, 3 of 3 faults), and 216 tests passed with the one listed miss. Install and build took under a minute, the tests 6 minutes and signoff/erramp.toml about 7 minutes beside the macro's sign-off, whose spec check took 1718 s and faults 54 s. Its runs add up to 11,510 s of CPU, against about 41,600 s in run C. Run F, the same at commit 7f07d49 (comment changes since run E), was green in 32 min 14 s with the same sign-off table to every digit printed; its runs add up to 12,181 s of CPU. The README gives the time of every bench of run F.
 
 | Figure of run E against run C | Run C | Run E |
 |---|---|---|
